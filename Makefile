@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# Makefile    Chitre build, typical run and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+.PHONY: all typical test unit signoff clean
+
+all: logic typical
+
+include mk/logic.mk
+include mk/gmid.mk
+
+# ============================================================================
+# Typical-corner run
+# ============================================================================
+
+typical: logic
+	$(PYTHON) tools/typical.py --out build/typical
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+signoff: logic
+	signoff run signoff/chitre.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

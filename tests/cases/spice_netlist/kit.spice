@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* kit.spice    Two kit cell headers for the netlist tests
+* ----------------------------------------------------------------------------
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR
++ Y
+.ends

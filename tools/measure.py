@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py    Bench figures from ngspice data files
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ============================================================================
+# Data files
+# ============================================================================
+
+def read_table(path):
+    """Read an ngspice wrdata file (wr_vecnames, wr_singlescale) into columns.
+
+    The first line holds the vector names, the first of them the scale.
+    Every other non-blank line must hold exactly one finite number per name.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path}: no header line")
+    names = [name.lower() for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector name in header {names}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: non-finite value in '{line.strip()}'")
+        rows.append(values)
+
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    table = np.array(rows, dtype=float)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name, path="table"):
+    """Column NAME, or v(NAME) as ngspice names an unrenamed node voltage."""
+    for key in (name, f"v({name})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"{path}: no column '{name}' (has {', '.join(table)})")
+
+
+def load(directory, filename, names):
+    path = os.path.join(directory, filename)
+    table = read_table(path)
+    return [column(table, name, path) for name in names]
+
+
+# ============================================================================
+# Signal helpers
+# ============================================================================
+
+def crossings(y, level):
+    """Sample index, fraction and direction (+1 up, -1 down) of each crossing.
+
+    A sample exactly at the level counts as below it.
+    """
+    above = y > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - y[index]) / (y[index + 1] - y[index])
+    direction = np.where(above[index + 1], 1, -1)
+    return index, fraction, direction
+
+
+def at(values, index, fraction):
+    return values[index] + fraction * (values[index + 1] - values[index])
+
+
+def require_rising(name, values):
+    if len(values) < 2 or np.any(np.diff(values) < 0) or values[-1] <= values[0]:
+        raise MeasureError(f"{name} is not an increasing scale")
+
+
+def require_samples(*arrays):
+    if len({len(array) for array in arrays}) != 1:
+        raise MeasureError("arrays differ in length")
+    if len(arrays[0]) == 0:
+        raise MeasureError("no samples")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("non-finite sample")
+
+
+# ============================================================================
+# Measurements
+# ============================================================================
+
+def steps(code, vfvs):
+    """Smallest and largest VFVS step over codes 1 to 64, in mV."""
+    code = np.asarray(code, dtype=float)
+    vfvs = np.asarray(vfvs, dtype=float)
+    require_samples(code, vfvs)
+    if np.any(code != np.round(code)):
+        raise MeasureError("code column holds a non-integer")
+    order = np.argsort(code, kind="stable")
+    if not np.array_equal(code[order], np.arange(1, 65)):
+        raise MeasureError("codes must be exactly 1 to 64, each once")
+
+    step = np.diff(vfvs[order]) * 1e3
+    return {"step_min_mv": float(step.min()), "step_max_mv": float(step.max())}
+
+
+def trip(vbat, vout, vdd, direction):
+    """VBAT where VOUT crosses VDD/2 once, in the given direction, in a DC sweep."""
+    vbat = np.asarray(vbat, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(vbat, vout)
+    sweep = "up" if direction > 0 else "down"
+    if len(vbat) < 2 or np.any(np.diff(vbat) * direction <= 0):
+        raise MeasureError(f"{sweep} sweep: vbat must be strictly "
+                           f"{'ascending' if direction > 0 else 'descending'}")
+
+    index, fraction, sense = crossings(vout, vdd / 2)
+    if len(index) == 0:
+        raise MeasureError(f"{sweep} sweep: vout never crosses vdd/2")
+    if len(index) > 1:
+        raise MeasureError(f"{sweep} sweep: vout crosses vdd/2 {len(index)} times (chatter)")
+    if sense[0] != direction:
+        raise MeasureError(f"{sweep} sweep: vout crosses vdd/2 in the wrong direction")
+    return float(at(vbat, index[0], fraction[0]))
+
+
+def threshold(up_vbat, up_vout, down_vbat, down_vout, vdd):
+    """Mean trip point and hysteresis from an up and a down DC sweep, in mV."""
+    rise = trip(up_vbat, up_vout, vdd, +1)
+    fall = trip(down_vbat, down_vout, vdd, -1)
+    return {"thr_mv": (rise + fall) / 2 * 1e3, "hyst_mv": (rise - fall) * 1e3}
+
+
+def first_crossing(time, values, level, direction, start, what):
+    index, fraction, sense = crossings(values, level)
+    moment = at(time, index, fraction)
+    chosen = moment[(sense == direction) & (moment >= start)]
+    if len(chosen) == 0:
+        word = "upward" if direction > 0 else "downward"
+        raise MeasureError(f"{what} never crosses {level:.6g} V {word} after {start:.6g} s")
+    return float(chosen[0])
+
+
+def delay(trip_rise, trip_fall, time, vbat, vout, vdd):
+    """Response of VOUT to a VBAT ramp through the DC trip points, in us.
+
+    The rising delay runs from the first upward VBAT crossing of the rising
+    trip to the next upward VOUT crossing of VDD/2. The falling delay runs
+    from the first downward VBAT crossing of the falling trip after the VBAT
+    peak to the next downward VOUT crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    vbat = np.asarray(vbat, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(time, vbat, vout)
+    require_rising("time", time)
+
+    start_rise = first_crossing(time, vbat, trip_rise, +1, time[0], "vbat")
+    end_rise = first_crossing(time, vout, vdd / 2, +1, start_rise, "vout")
+
+    summit = time[int(np.argmax(vbat))]
+    start_fall = first_crossing(time, vbat, trip_fall, -1, summit, "vbat")
+    end_fall = first_crossing(time, vout, vdd / 2, -1, start_fall, "vout")
+
+    return {"rise_us": (end_rise - start_rise) * 1e6,
+            "fall_us": (end_fall - start_fall) * 1e6,
+            "trip_rise_mv": trip_rise * 1e3,
+            "trip_fall_mv": trip_fall * 1e3}
+
+
+def peak(time, vout, start=None, stop=None, name="vout_max_v"):
+    """Largest VOUT sample between START and STOP seconds, in V."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(time, vout)
+    require_rising("time", time)
+
+    inside = np.ones(len(time), dtype=bool)
+    if start is not None:
+        inside &= time >= start
+    if stop is not None:
+        inside &= time <= stop
+    if not inside.any():
+        raise MeasureError(f"no sample between {start} s and {stop} s")
+    return {name: float(vout[inside].max())}
+
+
+def ready(time, vout, ramp_end, vdd):
+    """Time from the end of the VDD ramp until VOUT is valid, in ms.
+
+    VOUT is valid from its last upward crossing of VDD/2 onwards, and a
+    waveform that ends below VDD/2 is never ready (an error). A crossing at
+    or before the ramp end means VOUT is already valid when the ramp ends, so
+    the figure is 0 and never negative. A waveform that starts above VDD/2
+    and stays there counts as crossing at its first sample.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(time, vout)
+    require_rising("time", time)
+    if time[-1] <= ramp_end:
+        raise MeasureError(f"waveform ends at {time[-1]:.6g} s, before the ramp end")
+
+    level = vdd / 2
+    if vout[-1] <= level:
+        raise MeasureError("vout ends below vdd/2: never ready")
+
+    index, fraction, sense = crossings(vout, level)
+    rising = at(time, index, fraction)[sense > 0]
+    valid = float(rising[-1]) if len(rising) else float(time[0])
+    return {"ready_ms": max(valid - ramp_end, 0.0) * 1e3}
+
+
+def late_average(time, current, what):
+    """Trapezoidal mean over the second half of the time span."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    require_samples(time, current)
+    require_rising(f"{what} time", time)
+
+    middle = (time[0] + time[-1]) / 2
+    keep = time > middle
+    window_time = np.concatenate(([middle], time[keep]))
+    window_current = np.concatenate(([np.interp(middle, time, current)], current[keep]))
+    area = np.sum(np.diff(window_time) * (window_current[1:] + window_current[:-1]) / 2)
+    return float(area / (time[-1] - middle))
+
+
+def currents(low, high, vbat_pin):
+    """Mean VDD and VBAT pin currents, in nA.
+
+    Each argument is a (time, current) pair with the current in amperes,
+    positive when drawn by the detector from the pin. The VDD figure is the
+    larger of the low and high VBAT cases.
+    """
+    idd_low = late_average(*low, "idd_low") * 1e9
+    idd_high = late_average(*high, "idd_high") * 1e9
+    ivbat = late_average(*vbat_pin, "ivbat") * 1e9
+    return {"idd_na": max(idd_low, idd_high),
+            "ivbat_na": ivbat,
+            "idd_low_na": idd_low,
+            "idd_high_na": idd_high}
+
+
+def detect(expect, vout, vdd, rows=256):
+    """Count rows where VOUT above VDD/2 disagrees with the expected level."""
+    expect = np.asarray(expect, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(expect, vout)
+    if len(expect) != rows:
+        raise MeasureError(f"{len(expect)} rows checked, {rows} expected")
+    if np.any((expect != 0) & (expect != 1)):
+        raise MeasureError("expect column holds a value other than 0 or 1")
+
+    wrong = (vout > vdd / 2) != (expect == 1)
+    return {"errors": int(wrong.sum()), "checked": int(len(expect))}
+
+
+# Ideal trip and step of each sweep setting, in V
+SWEEP_SETTINGS = {
+    "h17": (0.95625,  0.05625),
+    "h80": (4.5,      0.05625),
+    "l17": (0.478125, 0.028125),
+    "l80": (2.25,     0.028125),
+}
+SWEEP_PEAK_MIN = 4.9
+SWEEP_TOLERANCE_STEPS = 2
+
+
+def sweep_errors(time, vbat, vout, vdd, ideal, step):
+    """Wrong VOUT edges over one VBAT ramp up to 5 V and back.
+
+    Each missing or extra edge counts one error, as does a rising or falling
+    edge outside the ideal trip +- 2 steps (or absent), and a low VOUT at the
+    VBAT peak.
+    """
+    time = np.asarray(time, dtype=float)
+    vbat = np.asarray(vbat, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    require_samples(time, vbat, vout)
+    require_rising("time", time)
+    top = int(np.argmax(vbat))
+    if vbat[top] < SWEEP_PEAK_MIN:
+        raise MeasureError(f"vbat peaks at {vbat[top]:.6g} V, below {SWEEP_PEAK_MIN} V")
+
+    level = vdd / 2
+    index, fraction, sense = crossings(vout, level)
+    edge_vbat = at(vbat, index, fraction)
+    margin = SWEEP_TOLERANCE_STEPS * step
+
+    errors = 0
+    for direction in (+1, -1):
+        edges = edge_vbat[sense == direction]
+        errors += abs(len(edges) - 1)
+        if len(edges) == 0 or np.any(np.abs(edges - ideal) > margin):
+            errors += 1
+    if vout[top] <= level:
+        errors += 1
+    return errors
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def format_figure(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise MeasureError(f"figure is {value}")
+    if value == 0:
+        return "0.0000"
+    exponent = math.floor(math.log10(abs(value)))
+    if exponent > 5:
+        return f"{value:.6g}"
+    return f"{value:.{max(0, 4 - exponent)}f}"
+
+
+def run_steps(directory, vdd, options):
+    return steps(*load(directory, "steps.txt", ["code", "vfvs"]))
+
+
+def run_thr(directory, vdd, options):
+    up = load(directory, "up.txt", ["vbat", "vout"])
+    down = load(directory, "down.txt", ["vbat", "vout"])
+    return threshold(*up, *down, vdd)
+
+
+def run_delay(directory, vdd, options):
+    rise = trip(*load(directory, "dc_up.txt", ["vbat", "vout"]), vdd, +1)
+    fall = trip(*load(directory, "dc_down.txt", ["vbat", "vout"]), vdd, -1)
+    time, vbat, vout = load(directory, "tran.txt", ["time", "vbat", "vout"])
+    return delay(rise, fall, time, vbat, vout, vdd)
+
+
+def run_peak(directory, vdd, options):
+    time, vout = load(directory, "tran.txt", ["time", "vout"])
+    return peak(time, vout, options.start, options.stop, options.name)
+
+
+def run_ready(directory, vdd, options):
+    time, vout = load(directory, "tran.txt", ["time", "vout"])
+    return ready(time, vout, options.ramp_end, vdd)
+
+
+def run_currents(directory, vdd, options):
+    return currents(load(directory, "idd_low.txt", ["time", "idd"]),
+                    load(directory, "idd_high.txt", ["time", "idd"]),
+                    load(directory, "ivbat.txt", ["time", "ivbat"]))
+
+
+def run_detect(directory, vdd, options):
+    return detect(*load(directory, "detect.txt", ["expect", "vout"]), vdd)
+
+
+def run_sweep(directory, vdd, options):
+    figures = {}
+    for setting, (ideal, step) in SWEEP_SETTINGS.items():
+        time, vbat, vout = load(directory, f"sweep_{setting}.txt", ["time", "vbat", "vout"])
+        figures[f"errors_{setting}"] = sweep_errors(time, vbat, vout, vdd, ideal, step)
+    return {"errors": sum(figures.values()), **figures}
+
+
+KINDS = {
+    "steps":    run_steps,
+    "thr":      run_thr,
+    "delay":    run_delay,
+    "peak":     run_peak,
+    "ready":    run_ready,
+    "currents": run_currents,
+    "detect":   run_detect,
+    "sweep":    run_sweep,
+}
+
+
+def parse_arguments(argv):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    common.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+
+    parser = argparse.ArgumentParser(prog="measure.py",
+                                     description="Print bench figures from ngspice data files.")
+    kinds = parser.add_subparsers(dest="kind", required=True, metavar="KIND")
+    for kind in KINDS:
+        sub = kinds.add_parser(kind, parents=[common])
+        if kind == "peak":
+            sub.add_argument("--from", dest="start", type=float, help="window start in s")
+            sub.add_argument("--to", dest="stop", type=float, help="window end in s")
+            sub.add_argument("--name", default="vout_max_v", help="figure name")
+        if kind == "ready":
+            sub.add_argument("--ramp-end", dest="ramp_end", type=float, required=True,
+                             help="end of the VDD ramp in s")
+    return parser.parse_args(argv)
+
+
+def supply(options):
+    text = options.vdd if options.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("no supply: set SIGNOFF_VDD or give --vdd")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"supply '{text}' is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"supply {vdd} V is not usable")
+    return vdd
+
+
+def main(argv=None):
+    options = parse_arguments(argv)
+    try:
+        directory = options.dir or os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+        vdd = supply(options)
+        figures = KINDS[options.kind](directory, vdd, options)
+
+        # Format every figure before printing, so a failure prints none.
+        lines = [f"{name} = {format_figure(value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"measure.py {options.kind}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
