@@ -16,7 +16,7 @@ include mk/gmid.mk
 # ============================================================================
 
 typical: logic
-	$(PYTHON) tools/typical.py --out build/typical
+	signoff sim signoff/chitre.toml thr_85h --corner tt --samples 0
 
 # ============================================================================
 # Tests and sign-off
