@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix.
+
+1. **Threshold chatter in DC sweeps.** ngspice's ``.dc`` does not carry the
+   comparator's hysteresis state from point to point, so sweeps chattered and
+   tripped falsely (13 false trips and almost 5 minutes for one sweep).
+   Fix: the threshold benches ramp VBAT slowly in a transient (20 V/s) up and
+   down. The detect bench keeps DC, because at 2 steps of overdrive the
+   hysteresis is not bistable.
+2. **Wrong mirror ratios at ss_cold.** Narrow long PMOS mirrors gave wrong
+   current ratios. Fix: mirrors built from unit-width devices.
+3. **Hold released at low VDD on a slow ramp at ff_hot.** The timer finished
+   while VDD was still low. Fix: the supply detector gates the Schmitt stage
+   directly. The release level still misses its window at ss_cold and ff_hot.
+4. **Comparator too slow at a 10 nA tail.** Fix: 20 nA tail.
+5. **Yosys Tcl name clash.** A Tcl ``proc`` clashed with a Yosys command.
+   Fix: Yosys commands called with the ``yosys`` prefix.
+6. **ABC mapping failed.** ABC needs a buffer in the Liberty it is given.
+   Fix: the buffer cell is kept in the mapping library.
+7. **Output assigned straight from an input.** ``rngh`` was a wire of RNG,
+   which the netlister cannot write as a cell. Fix: a ``buf_1`` is inserted.
+8. **Totals lost across operating points.** ngspice ``let`` vectors do not
+   survive between ``op`` runs. Fix: one DC sweep of a code voltage.
+9. **Core operating point failed.** The kit's p-well diode model (area in
+   um2 with a 1e-6 scale) made every homotopy fail at coarse code 1.
+   Fix: the diode is left out of the schematic; its leakage was 9.6 pA for
+   600 um2 at ff_hot and 0.008 pA at tt in a separate run.
+10. **Drain-induced barrier lowering in the subtractor.** With L = 1 um and
+    vcas at 1.0 V, VFVS erred by +6 mV at code 1 and -3.5 mV at code 59.
+    Fix: the pair at L = 2 um (4 x 110 um lvt) and vcas raised.
+11. **Threshold low at tt with the real bias.** With two stacked diodes
+    vcas was 1.01 V at tt and thr_85h gave 4190.8 mV, near the lower limit.
+    Fix: a third, wide lvt diode raises vcas to 1.36 V at tt (1.61 V at
+    ss_cold, 1.07 V at ff_hot, bias_op design runs); thr_85h then gave
+    4218.2 mV at tt.
