@@ -29,10 +29,12 @@ runs; the CI run of `signoff run signoff/chitre.toml` prints them again.
 | threshold_high (code (8,5) high) | thr_85h | 4218.2 mV | 4233.6 mV | 4194.8 mV | 4184 to 4254 mV |
 | hysteresis_high | thr_85h | 33.2 mV | 33.7 mV | 34.4 mV | reported |
 | function_typical (256 checks) | detect | 0 errors | not run (tt only) | not run (tt only) | 0 |
+| mismatch, mismatch_stretch (sigma of 30 samples) | thr_85h | 8.35 mV | not run (tt only) | not run (tt only) | 25 mV; stretch 14 mV |
 
-Every other row of the specification is not built yet and stands in
-`signoff/pending` with its reason; the mismatch rows are first measured in
-the CI run.
+The mismatch figure comes from the CI run of `signoff run
+signoff/chitre.toml` (30 seeded samples at tt). Every other row of the
+specification is not built yet and stands in `signoff/pending` with its
+reason.
 
 ## Tools
 
