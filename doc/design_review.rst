@@ -28,7 +28,7 @@ not run.
      - Missing or late VREF or IBIAS lets VOUT report VBAT above a zero threshold
      - serious
      - The output stage holds VOUT low until VDD is above its release level, VREF is present and an IBIAS-timed delay has run out
-     - startup_vref_late and startup_no_ibias: open, benches not written; the output stage's block bench gave VOUT at most 0.009 V without IBIAS and with VREF late, at three corners
+     - startup_vref_late and startup_no_ibias: open, benches not written; the output stage's block bench outstage_tran (schematic, design runs at three corners) gave VOUT at most 0.009 V without IBIAS and with VREF late
    * - R4
      - A code change leaves VOUT wrong for milliseconds
      - serious
@@ -42,7 +42,7 @@ not run.
    * - R6
      - Subtractor current window
      - minor
-     - lvt pair W/L 220 (4 x 110 um by 2 um), window checked in design runs of the core
+     - lvt pair W/L 220 (4 x 110 um by 2 um), window checked in design runs of the core alone (schematic)
      - currents: open, bench not written
    * - R7
      - VBAT pin current at ff_hot exceeds the typical-corner limit
@@ -67,7 +67,7 @@ not run.
    * - S3
      - On a 1 s VDD ramp the hold releases below the working supply
      - serious
-     - Release level between 1.35 and 1.5 V; the output stage's block run released at 1.56 V (ss_cold) and 1.29 V (ff_hot), so it still misses
+     - Release level between 1.35 and 1.5 V; the output stage's block bench outstage_tran on a 1 s ramp (schematic, design runs) released at 1.56 V (ss_cold) and 1.29 V (ff_hot), so it still misses
      - startup_slow: open, bench not written
    * - S4
      - Comparator kickback from a tail that follows a long ramp lifts vfvs

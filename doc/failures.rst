@@ -5,7 +5,8 @@ Each failure met while designing, with its cause and fix.
 
 1. **Threshold chatter in DC sweeps.** ngspice's ``.dc`` does not carry the
    comparator's hysteresis state from point to point, so sweeps chattered and
-   tripped falsely (13 false trips and almost 5 minutes for one sweep).
+   tripped falsely (13 false trips and almost 5 minutes for one sweep, in a design run
+   of a DC threshold sweep at tt on the schematic).
    Fix: the threshold benches ramp VBAT slowly in a transient (20 V/s) up and
    down. The detect bench keeps DC, because at 2 steps of overdrive the
    hysteresis is not bistable.
@@ -26,12 +27,16 @@ Each failure met while designing, with its cause and fix.
 9. **Core operating point failed.** The kit's p-well diode model (area in
    um2 with a 1e-6 scale) made every homotopy fail at coarse code 1.
    Fix: the diode is left out of the schematic; its leakage was 9.6 pA for
-   600 um2 at ff_hot and 0.008 pA at tt in a separate run.
+   600 um2 at ff_hot and 0.008 pA at tt, in a design run of the diode alone
+   on the kit model.
 10. **Drain-induced barrier lowering in the subtractor.** With L = 1 um and
-    vcas at 1.0 V, VFVS erred by +6 mV at code 1 and -3.5 mV at code 59.
+    vcas at 1.0 V, VFVS erred by +6 mV at code 1 and -3.5 mV at code 59, in
+    design runs of the core alone on the schematic (a code-sweep deck that was
+    not kept).
     Fix: the pair at L = 2 um (4 x 110 um lvt) and vcas raised.
 11. **Threshold low at tt with the real bias.** With two stacked diodes
-    vcas was 1.01 V at tt and thr_85h gave 4190.8 mV, near the lower limit.
+    vcas was 1.01 V at tt and the thr_85h design run at tt (schematic) gave
+    4190.8 mV, near the lower limit.
     Fix: a third, wide lvt diode raises vcas to 1.36 V at tt (1.61 V at
-    ss_cold, 1.07 V at ff_hot, bias_op design runs); thr_85h then gave
-    4218.2 mV at tt.
+    ss_cold, 1.07 V at ff_hot, bias_op design runs on the schematic); the
+    thr_85h design run at tt on the schematic then gave 4218.2 mV.
