@@ -15,8 +15,16 @@ include mk/gmid.mk
 # Typical-corner run
 # ============================================================================
 
+# The typical bench lives in its own configuration under build, so that the
+# sign-off run of signoff/chitre.toml does not repeat it at every corner.
+TYPICAL_RUN := build/signoff/typical.sim.typical/spec/typical/tt
+
 typical: logic
-	signoff sim signoff/chitre.toml thr_85h --corner tt --samples 0
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/chitre.toml"' '[[bench]]' 'name = "typical"' \
+	    'deck = "benches/typical.sp"' 'post = "python3 tools/typical.py"' > build/typical.toml
+	signoff sim build/typical.toml typical --corner tt --samples 0
+	$(PYTHON) tools/typical.py --dir $(TYPICAL_RUN) --vdd 1.8 --plot doc/vout_vbat_typical.png > /dev/null
 
 # ============================================================================
 # Tests and sign-off
