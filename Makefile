@@ -10,6 +10,7 @@ all: logic typical
 
 include mk/logic.mk
 include mk/gmid.mk
+include mk/records.mk
 
 # ============================================================================
 # Typical-corner run

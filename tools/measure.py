@@ -111,8 +111,22 @@ def require_samples(*arrays):
 # Measurements
 # ============================================================================
 
+# The ideal uses the bench's VREF source. The pin sits about 0.2 mV lower,
+# because the string draws 20 nA through the 10 kOhm source resistance.
+VREF = 0.6
+
+
+def ideal_vfvs(code):
+    """Ideal VFVS of code number n = 8(i-1) + 8 - j, in V."""
+    code = np.asarray(code, dtype=float)
+    coarse = np.floor((code - 1) / 8) + 1
+    fine = 7 - (code - 1 - 8 * (coarse - 1))
+    return (coarse + 2 - fine / 8) / 12 * VREF
+
+
 def steps(code, vfvs):
-    """Smallest and largest VFVS step over codes 1 to 64, in mV."""
+    """Smallest and largest VFVS step over codes 1 to 64, and the largest
+    distance from the ideal VFVS, in mV."""
     code = np.asarray(code, dtype=float)
     vfvs = np.asarray(vfvs, dtype=float)
     require_samples(code, vfvs)
@@ -123,7 +137,17 @@ def steps(code, vfvs):
         raise MeasureError("codes must be exactly 1 to 64, each once")
 
     step = np.diff(vfvs[order]) * 1e3
-    return {"step_min_mv": float(step.min()), "step_max_mv": float(step.max())}
+    error = np.abs(vfvs - ideal_vfvs(code)) * 1e3
+    return {"step_min_mv": float(step.min()),
+            "step_max_mv": float(step.max()),
+            "vfvs_error_mv": float(error.max())}
+
+
+def converged(log_text):
+    """Refuse a simulation log in which an operating point fell back to a
+    transient op, whose result is not a DC solution."""
+    if "Transient op started" in log_text:
+        raise MeasureError("an operating point fell back to a transient op")
 
 
 def trip(vbat, vout, vdd, direction):
@@ -169,13 +193,16 @@ def delay(trip_rise, trip_fall, time, vbat, vout, vdd):
     The rising delay runs from the first upward VBAT crossing of the rising
     trip to the next upward VOUT crossing of VDD/2. The falling delay runs
     from the first downward VBAT crossing of the falling trip after the VBAT
-    peak to the next downward VOUT crossing.
+    peak to the next downward VOUT crossing. VOUT must start low, so a
+    detector that is not settled before the ramp is an error.
     """
     time = np.asarray(time, dtype=float)
     vbat = np.asarray(vbat, dtype=float)
     vout = np.asarray(vout, dtype=float)
     require_samples(time, vbat, vout)
     require_rising("time", time)
+    if vout[0] >= vdd / 2:
+        raise MeasureError("vout is not low at the start of the ramp")
 
     start_rise = first_crossing(time, vbat, trip_rise, +1, time[0], "vbat")
     end_rise = first_crossing(time, vout, vdd / 2, +1, start_rise, "vout")
@@ -233,6 +260,30 @@ def ready(time, vout, ramp_end, vdd):
     return {"ready_ms": max(valid - ramp_end, 0.0) * 1e3}
 
 
+def release(time, vdd, node, name="vdd_release_v"):
+    """VDD at the last upward crossing of NODE through VDD/2 during a ramp, in V.
+
+    Both levels move, so NODE is compared with half the VDD sample taken at
+    the same moment. A node that ends at or below VDD/2 never released (an
+    error).
+    """
+    time = np.asarray(time, dtype=float)
+    vdd = np.asarray(vdd, dtype=float)
+    node = np.asarray(node, dtype=float)
+    require_samples(time, vdd, node)
+    require_rising("time", time)
+
+    margin = node - vdd / 2
+    if margin[-1] <= 0:
+        raise MeasureError("node ends at or below vdd/2: never released")
+    index, fraction, sense = crossings(margin, 0.0)
+    rising = np.flatnonzero(sense > 0)
+    if len(rising) == 0:
+        raise MeasureError("node never crosses vdd/2 upward")
+    last = rising[-1]
+    return {name: float(at(vdd, index[last], fraction[last]))}
+
+
 def late_average(time, current, what):
     """Trapezoidal mean over the second half of the time span."""
     time = np.asarray(time, dtype=float)
@@ -262,6 +313,16 @@ def currents(low, high, vbat_pin):
             "ivbat_na": ivbat,
             "idd_low_na": idd_low,
             "idd_high_na": idd_high}
+
+
+def unpowered(time, ivdd, ivbat):
+    """Mean pin currents with VDD off, in nA.
+
+    ivdd is positive when the detector drives current out of its VDD pin into
+    the supply, ivbat when it draws current from VBAT.
+    """
+    return {"ivdd_na": late_average(time, ivdd, "ivdd") * 1e9,
+            "ivbat_na": late_average(time, ivbat, "ivbat") * 1e9}
 
 
 def detect(expect, vout, vdd, rows=256):
@@ -339,6 +400,12 @@ def format_figure(value):
 
 
 def run_steps(directory, vdd, options):
+    path = os.path.join(directory, "run.log")
+    try:
+        with open(path) as handle:
+            converged(handle.read())
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
     return steps(*load(directory, "steps.txt", ["code", "vfvs"]))
 
 
@@ -355,20 +422,44 @@ def run_delay(directory, vdd, options):
     return delay(rise, fall, time, vbat, vout, vdd)
 
 
+def worst(results, name):
+    """The result whose figure NAME is largest."""
+    if not results:
+        raise MeasureError("no data file given")
+    return max(results, key=lambda figures: figures[name])
+
+
 def run_peak(directory, vdd, options):
-    time, vout = load(directory, "tran.txt", ["time", "vout"])
-    return peak(time, vout, options.start, options.stop, options.name)
+    results = []
+    for filename in options.files or ["tran.txt"]:
+        time, vout = load(directory, filename, ["time", "vout"])
+        results.append(peak(time, vout, options.start, options.stop, options.name))
+    return worst(results, options.name)
 
 
 def run_ready(directory, vdd, options):
-    time, vout = load(directory, "tran.txt", ["time", "vout"])
-    return ready(time, vout, options.ramp_end, vdd)
+    results = []
+    for filename in options.files or ["tran.txt"]:
+        time, vout = load(directory, filename, ["time", "vout"])
+        results.append(ready(time, vout, options.ramp_end, vdd))
+    return worst(results, "ready_ms")
+
+
+def run_release(directory, vdd, options):
+    if not options.files or len(options.files) != 1:
+        raise MeasureError("release reads exactly one --file")
+    time, supply_wave, node = load(directory, options.files[0], ["time", "vdd", options.node])
+    return release(time, supply_wave, node, options.name)
 
 
 def run_currents(directory, vdd, options):
     return currents(load(directory, "idd_low.txt", ["time", "idd"]),
                     load(directory, "idd_high.txt", ["time", "idd"]),
                     load(directory, "ivbat.txt", ["time", "ivbat"]))
+
+
+def run_unpowered(directory, vdd, options):
+    return unpowered(*load(directory, "unpowered.txt", ["time", "ivdd", "ivbat"]))
 
 
 def run_detect(directory, vdd, options):
@@ -384,14 +475,16 @@ def run_sweep(directory, vdd, options):
 
 
 KINDS = {
-    "steps":    run_steps,
-    "thr":      run_thr,
-    "delay":    run_delay,
-    "peak":     run_peak,
-    "ready":    run_ready,
-    "currents": run_currents,
-    "detect":   run_detect,
-    "sweep":    run_sweep,
+    "steps":     run_steps,
+    "thr":       run_thr,
+    "delay":     run_delay,
+    "peak":      run_peak,
+    "ready":     run_ready,
+    "release":   run_release,
+    "currents":  run_currents,
+    "unpowered": run_unpowered,
+    "detect":    run_detect,
+    "sweep":     run_sweep,
 }
 
 
@@ -412,6 +505,16 @@ def parse_arguments(argv):
         if kind == "ready":
             sub.add_argument("--ramp-end", dest="ramp_end", type=float, required=True,
                              help="end of the VDD ramp in s")
+        if kind == "release":
+            sub.add_argument("--node", required=True, help="column of the release node")
+            sub.add_argument("--name", default="vdd_release_v", help="figure name")
+        if kind in ("peak", "ready"):
+            sub.add_argument("--file", dest="files", action="append", metavar="FILE",
+                             help="data file, repeatable for the worst over all "
+                                  "(default tran.txt)")
+        if kind == "release":
+            sub.add_argument("--file", dest="files", action="append", metavar="FILE",
+                             help="data file with time, vdd and the node")
     return parser.parse_args(argv)
 
 

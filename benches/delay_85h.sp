@@ -1,0 +1,58 @@
+* delay_85h    Response delay at code (8,5), high range, VBAT at 1 V/ms
+
+* The slow ramps find the static trip points, as in the threshold bench.
+* The fast ramp rises from 0 V and falls from 5.0 V. Over a long ramp the
+* comparator's tail couples into vfvs, whose source is the subtractor's
+* picoampere follower, and a ramp started near the trip would not show it.
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/blocks/chitre.sp
+
+* supplies and inputs
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+vref vref_source 0 0.6
+iibias 0 ibias 10n
+ribias ibias 0 1g
+vbat vbat_source 0 pwl(0 4.099 12m 4.339)
+
+* code (8,5) high: I = 111, J = 101, RNG = 1
+vi0 code_i0 0 {vdd}
+vi1 code_i1 0 {vdd}
+vi2 code_i2 0 {vdd}
+vj0 code_j0 0 {vdd}
+vj1 code_j1 0 0
+vj2 code_j2 0 {vdd}
+vrng code_rng 0 {vdd}
+
+xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
++ code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vbat_source) v(vout)
+
+* static trip points
+tran 20u 12m 0 20u
+linearize v(vbat_source) v(vout)
+let vbat = v(vbat_source)
+let vout = v(vout)
+wrdata dc_up.txt vbat vout
+alter @vbat[pwl] = [ 0 4.339 12m 4.099 ]
+tran 20u 12m 0 20u
+linearize v(vbat_source) v(vout)
+let vbat = v(vbat_source)
+let vout = v(vout)
+wrdata dc_down.txt vbat vout
+
+* 1 V/ms from 0 V to 5.0 V and back to 3.5 V
+alter @vbat[pwl] = [ 0 0 50u 0 5.05m 5.0 5.25m 5.0 6.75m 3.5 ]
+* The raw points are kept, so VOUT's edge is resolved by the simulator's
+* own steps. A 2 us limit agreed with 1 us to 0.1 us at half the run time.
+tran 1u 6.75m 0 2u
+let vbat = v(vbat_source)
+let vout = v(vout)
+wrdata tran.txt vbat vout
+.endc
+.end

@@ -1,0 +1,43 @@
+* fvs_steps    VFVS at all 64 codes, high range, whole detector
+
+* One DC sweep of the code number n = 1..64, VFVS rising with n:
+* n = 8*(i-1) + 8 - j, so I = floor((n-1)/8) and J = 7 - mod(n-1, 8).
+* VBAT sits at 0 V, so the comparator only loads VFVS.
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/blocks/chitre.sp
+
+* supplies and inputs
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+vref vref_source 0 0.6
+iibias 0 ibias 10n
+ribias ibias 0 1g
+vbat vbat_source 0 0
+vx x 0 1
+
+* code decode
+bn n 0 v = floor(v(x) + 0.5)
+bcoarse coarse 0 v = floor((v(n) - 1)/8)
+bfine fine 0 v = 7 - (v(n) - 1 - 8*v(coarse))
+bi0 code_i0 0 v = {vdd}*(floor(v(coarse)/1) - 2*floor(v(coarse)/2))
+bi1 code_i1 0 v = {vdd}*(floor(v(coarse)/2) - 2*floor(v(coarse)/4))
+bi2 code_i2 0 v = {vdd}*floor(v(coarse)/4)
+bj0 code_j0 0 v = {vdd}*(floor(v(fine)/1) - 2*floor(v(fine)/2))
+bj1 code_j1 0 v = {vdd}*(floor(v(fine)/2) - 2*floor(v(fine)/4))
+bj2 code_j2 0 v = {vdd}*floor(v(fine)/4)
+vrng code_rng 0 {vdd}
+
+xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
++ code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(n) v(xbench.xdut.vfvs)
+dc vx 1 64 1
+let code = v(n)
+let vfvs = v(xbench.xdut.vfvs)
+wrdata steps.txt code vfvs
+.endc
+.end

@@ -1,0 +1,43 @@
+* thr_60l    Threshold and hysteresis at code (6,0), low range
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/blocks/chitre.sp
+
+* supplies and inputs
+vdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+vref vref_source 0 0.6
+iibias 0 ibias 10n
+ribias ibias 0 1g
+vbat vbat_source 0 pwl(0 {vlow} 10m {vhigh})
+.param vlow=1.70 vhigh=1.90
+
+* code (6,0) low: I = 101, J = 000, RNG = 0
+vi0 code_i0 0 {vdd}
+vi1 code_i1 0 0
+vi2 code_i2 0 {vdd}
+vj0 code_j0 0 0
+vj1 code_j1 0 0
+vj2 code_j2 0 0
+vrng code_rng 0 0
+
+xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
++ code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vbat_source) v(vout)
+tran 20u 10m 0 20u
+linearize v(vbat_source) v(vout)
+let vbat = v(vbat_source)
+let vout = v(vout)
+wrdata up.txt vbat vout
+alter @vbat[pwl] = [ 0 1.90 10m 1.70 ]
+tran 20u 10m 0 20u
+linearize v(vbat_source) v(vout)
+let vbat = v(vbat_source)
+let vout = v(vout)
+wrdata down.txt vbat vout
+.endc
+.end
