@@ -9,7 +9,7 @@
 .subckt divider vbat vss rng rngb vtap
 
 * string, bottom up
-xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ 0.35 um wide keeps the tap lag near 13 us
+xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ narrow for low capacitance, the tap still lags a 1 V/ms ramp by 35 to 55 us
 xr2 n2 n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr3 n3 n2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr4 n4 n3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5

@@ -40,3 +40,28 @@ Each failure met while designing, with its cause and fix.
     Fix: a third, wide lvt diode raises vcas to 1.36 V at tt (1.61 V at
     ss_cold, 1.07 V at ff_hot, bias_op design runs on the schematic); the
     thr_85h design run at tt on the schematic then gave 4218.2 mV.
+12. **VFVS high at the lowest coarse codes.** The sweep design run at
+    ss_cold (schematic) raised VOUT at 539.7 mV for code (1,7) low, 61.5 mV
+    above the ideal 478.1 mV and outside the 2-step window. The fvs_steps
+    design runs put VFVS 6 to 10 mV high at (1,7) and (1,0) at every corner,
+    falling to under 1 mV near i = 8. Cause: M1's drain is held near one
+    fixed voltage by the regulating device, so M1 runs at about 0.9 V of VDS
+    at i = 1 while M2 runs at vsub (0.1 V). A design run of one 110/2 um lvt
+    device (a deck that was not kept) showed 6.5 to 7.3 mV of VGS shift
+    between 0.15 and 0.85 V of VDS, and still about 4 mV at L = 4 and 8 um,
+    so a longer channel alone does not remove it. Not fixed yet: M1's VDS
+    must follow M2's over the codes. The function row stays open.
+13. **Subtractor output kicked above its target at start-up.** In the ready
+    design run at ss_cold (schematic), vfvs at code (8,0) ended the 100 us
+    VDD ramp at 0.674 V against 0.500 V and rose to 0.73 V by 2 ms, then fell
+    at about 5 mV/ms through M2's 10 pA floor, so VOUT was not valid 25 ms
+    after the ramp with VBAT one step above the threshold. Not fixed yet.
+    The safe direction is kept (VOUT stays low while vfvs is high), and a
+    fix must not let vfvs sit below its target once VOUT is released. The
+    ready row stays open.
+14. **DC operating points fell back to a transient op.** With ``.option
+    klu`` or ``gminsteps`` above 1, most of the 64 code points of the step
+    sweep fell back silently to a transient operating point and read up to
+    155 mV wrong (design runs at tt, schematic). Fix: the solver options
+    stay at their defaults, and the step measurement refuses a run log that
+    holds a transient op.
