@@ -2,7 +2,6 @@
 # test_delay_start.py    Delay measurement on real bench waveforms
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -11,12 +10,7 @@ import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "tools", "measure.py")
-
-specification = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(measure)
+from tests.support import SCRIPT, measure  # noqa: E402
 
 VDD = 1.8
 

@@ -2,7 +2,6 @@
 # test_measure_startup.py    Tests of the start-up bench measurements
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -12,13 +11,9 @@ import unittest
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "tools", "measure.py")
-CASES = os.path.join(ROOT, "tests", "cases", "measure")
+from tests.support import CASES as ALL_CASES, ROOT, SCRIPT, measure  # noqa: E402
 
-specification = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(measure)
+CASES = os.path.join(ALL_CASES, "measure")
 
 VDD = 1.8
 RAMP_END = 100e-6
