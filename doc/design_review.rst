@@ -105,7 +105,7 @@ open list ``signoff/pending``.
    * - L5
      - The reference is still settling when the hold releases at ss_cold
      - serious
-     - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms; the circuit fix is open
+     - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms. The bench found vfvs 0.17 V high after the ramp at ss_cold, mostly coupled in through the comparator's input gate. Parking vfvs one string unit above its j = 0 level during the hold met the row (7.84 ms) but broke DC convergence and was taken back
      - ready misses at ss_cold, open
    * - L6
      - A late VREF leaves vsub above its target after VREF arrives

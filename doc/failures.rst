@@ -53,12 +53,28 @@ Each failure met while designing, with its cause and fix.
     must follow M2's over the codes. The function row stays open.
 13. **Subtractor output kicked above its target at start-up.** In the ready
     design run at ss_cold (schematic), vfvs at code (8,0) ended the 100 us
-    VDD ramp at 0.674 V against 0.500 V and rose to 0.73 V by 2 ms, then fell
-    at about 5 mV/ms through M2's 10 pA floor, so VOUT was not valid 25 ms
-    after the ramp with VBAT one step above the threshold. Not fixed yet.
-    The safe direction is kept (VOUT stays low while vfvs is high), and a
-    fix must not let vfvs sit below its target once VOUT is released. The
-    ready row stays open.
+    VDD ramp at 0.674 V against 0.502 V and rose to 0.73 V by 2 ms, then fell
+    at about 5 mV/ms through M2's 14 pA, so VOUT was not valid 25 ms after
+    the ramp with VBAT one step above the threshold ((8,5) took 16.7 ms).
+    Cause, from probed design runs of the detector at ss_cold: the
+    comparator's input gate couples the VDD ramp onto vfvs and, once the
+    fine MUX closes, onto vsub (about 0.17 V). The slowly rising vcas then
+    lifts M1's drain, which couples through its junction to the p-well tied
+    to vsub (about 55 mV), and the fine taps lag their final values. About
+    3 pF sits on vsub, most of it M1's gate-to-body capacitance.
+
+    Attempt 1, a clamp of vfvs to VSS during the hold, was rejected, because
+    vfvs then settles from below and VOUT reported a good battery 10.8 mV
+    early at the release. Attempt 2 parked vfvs during the power-on hold on
+    the string tap one unit above the j = 0 level of the selected coarse
+    code, through a second coarse MUX and a gate timed by the hold. The
+    ready design runs then gave 7.84 ms at ss_cold, 3.42 ms at tt and
+    2.88 ms at ff_hot, and startup and startup_faults stayed at 9.3 mV. It
+    was taken back, because the extra path made ngspice's DC operating
+    points fail: the detect design run at tt gave 1 error, and two of the
+    three fvs_steps temperatures at ff_hot fell back to a transient op (a
+    nodeset on the hold lines did not help). The ready row stays open until
+    the precharge converges in DC.
 14. **DC operating points fell back to a transient op.** With ``.option
     klu`` or ``gminsteps`` above 1, most of the 64 code points of the step
     sweep fell back silently to a transient operating point and read up to
