@@ -51,10 +51,10 @@ measured while ss_cold gave no value.
 | startup_slow, 1 s VDD ramp (own row) | startup_slow | 1.0 mV | 5.3 mV | 1.1 mV | at most 0.2 V |
 | release_level on the 1 s ramp, reported | startup_slow | 1.41 V | 1.55 V | 1.29 V | none |
 
-The typical run (`make`, schematic, tt) puts the threshold within 8.2 mV of
-its ideal value at (8,5) and (8,0) on both ranges and at (6,0) low, but 69.6 mV
-high at (1,7) high and 34.8 mV high at (1,7) low, because VFVS reads high at
-the lowest coarse codes. Its plot of VOUT against VBAT is
+The typical run (`make`, schematic, tt) puts the threshold within 8.3 mV of
+its ideal value at (8,5) high, at (8,0) on both ranges and at (6,0) low. It
+reads 35.6 mV high at (4,3) high, 69.6 mV high at (1,7) high and 34.8 mV high
+at (1,7) low, because VFVS reads high at the lower coarse codes. Its plot of VOUT against VBAT is
 `doc/vout_vbat_typical.png`.
 
 Rows marked open stand in `signoff/pending` with their reason, and so does
