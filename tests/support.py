@@ -4,6 +4,8 @@
 
 import importlib.util
 import os
+import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "tools", "measure.py")
@@ -18,3 +20,19 @@ def load_measure():
 
 
 measure = load_measure()
+
+
+def run_measure(folder, *arguments, vdd="1.8"):
+    """Run measure.py as signoff does, with SIGNOFF_DIR set to FOLDER."""
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = folder
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed_figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}

@@ -4,14 +4,12 @@
 
 import os
 import shutil
-import subprocess
-import sys
 import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES as ALL_CASES, ROOT, SCRIPT, measure  # noqa: E402
+from tests.support import CASES as ALL_CASES, measure, printed_figures, run_measure  # noqa: E402
 
 CASES = os.path.join(ALL_CASES, "measure")
 
@@ -94,17 +92,11 @@ class CommandLine(unittest.TestCase):
         write_table(self.path(name), ["time", "vout"], time, vout)
 
     def run_script(self, *arguments):
-        environment = {key: value for key, value in os.environ.items()
-                       if not key.startswith("SIGNOFF_")}
-        environment["SIGNOFF_DIR"] = self.folder
-        environment["SIGNOFF_VDD"] = str(VDD)
-        return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
-                              capture_output=True, text=True)
+        return run_measure(self.folder, *arguments, vdd=str(VDD))
 
     def figures(self, result):
         self.assertEqual(result.returncode, 0, result.stderr)
-        pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-        return {name: float(value) for name, value in pairs}
+        return printed_figures(result.stdout)
 
     def failed(self, result):
         self.assertNotEqual(result.returncode, 0)

@@ -4,14 +4,12 @@
 
 import os
 import shutil
-import subprocess
-import sys
 import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES as ALL_CASES, ROOT, SCRIPT, measure  # noqa: E402
+from tests.support import CASES as ALL_CASES, measure, run_measure  # noqa: E402
 
 CASES = os.path.join(ALL_CASES, "measure_vfvs")
 
@@ -105,11 +103,11 @@ class Log(unittest.TestCase):
             return handle.read()
 
     def test_gmin_stepping_accepted(self):
-        measure.converged(self.read("converged.log"))
+        measure.converged(self.read("converged_run.txt"))
 
     def test_transient_op_refused(self):
         with self.assertRaises(measure.MeasureError):
-            measure.converged(self.read("transient_op.log"))
+            measure.converged(self.read("transient_op_run.txt"))
 
 
 # ============================================================================
@@ -125,15 +123,10 @@ class CommandLine(unittest.TestCase):
         vfvs = measure.ideal_vfvs(code)
         vfvs[0] += 0.0075
         write_steps(os.path.join(self.folder, "steps.txt"), code, vfvs)
-        shutil.copy(os.path.join(CASES, "converged.log"), os.path.join(self.folder, "run.log"))
+        shutil.copy(os.path.join(CASES, "converged_run.txt"), os.path.join(self.folder, "run.log"))
 
     def run_script(self):
-        environment = {key: value for key, value in os.environ.items()
-                       if not key.startswith("SIGNOFF_")}
-        environment["SIGNOFF_DIR"] = self.folder
-        environment["SIGNOFF_VDD"] = "1.8"
-        return subprocess.run([sys.executable, SCRIPT, "steps"], cwd=ROOT, env=environment,
-                              capture_output=True, text=True)
+        return run_measure(self.folder, "steps")
 
     def test_figures(self):
         result = self.run_script()
@@ -162,7 +155,7 @@ class CommandLine(unittest.TestCase):
         self.assertFails()
 
     def test_transient_op_log(self):
-        shutil.copy(os.path.join(CASES, "transient_op.log"), os.path.join(self.folder, "run.log"))
+        shutil.copy(os.path.join(CASES, "transient_op_run.txt"), os.path.join(self.folder, "run.log"))
         self.assertFails()
 
 
