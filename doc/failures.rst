@@ -43,7 +43,7 @@ Each failure met while designing, with its cause and fix.
 12. **VFVS high at the lowest coarse codes.** The sweep design run at
     ss_cold (schematic) raised VOUT at 539.7 mV for code (1,7) low, 61.5 mV
     above the ideal 478.1 mV and outside the 2-step window. The fvs_steps
-    design runs put VFVS 6 to 10 mV high at (1,7) and (1,0) at every corner,
+    design runs (schematic) put VFVS 6 to 10 mV high at (1,7) and (1,0) at every corner,
     falling to under 1 mV near i = 8. Cause: M1's drain is held near one
     fixed voltage by the regulating device, so M1 runs at about 0.9 V of VDS
     at i = 1 while M2 runs at vsub (0.1 V). A design run of one 110/2 um lvt
