@@ -20,8 +20,9 @@ xcore vref vss vdd vcas
 + self0 self1 self2 self3 self4 self5 self6 self7
 + selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
 + vfvs fvs_core
+cw_vfvs vfvs vss 60f $ estimated wire from the core to the comparator
 xcomparator vtap vfvs vdd vss vbp vbn decision comparator
-xoutstage decision vdd vss vref vbn vbp vout outstage
+xoutstage decision vdd vss vref vbn vbp vfvs vout outstage
 
 * bias
 xbias ibias vdd vss vbn vbp vcas bias

@@ -13,22 +13,69 @@ xp a selb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=
 .ends fvs_gate
 
 * ============================================================================
+* Pass switch
+* ============================================================================
+* The fine MUX passes 0.1 to 0.5 V only, so an NMOS alone is enough. A PMOS
+* here leaked 2 pA of GIDL into vsub at -40 C (VDD on its gate, vsub on its
+* drain), 8 % of the subtractor current and 2 mV of VFVS at code (1,0).
+
+.subckt fvs_pass a b sel vss
+xn a sel b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L=1 for pA leakage
+.ends fvs_pass
+
+* ============================================================================
 * Subtractor
 * ============================================================================
 * M1 and M2 carry one current, so equal VGS gives vsub = vref1 - vj. Each is
 * four 110 um fingers, so the 10 pA floor at ss, -40 C holds at j = 0 (VGS 100 mV).
 * M1 sits in an isolated p-well tied to vsub to cancel its body effect.
+* Each device is a self-cascode: a wide L = 0.5 top on the same gate takes the
+* drain swing, so the L = 2 bottom sees about 2 VT. M1's drain stays near
+* 0.65 V while M2's drain is vsub (0.1 to 0.5 V), and the top cuts the DIBL
+* error of that difference about four times.
 
 .subckt fvs_subtractor vref1 vj vdd vcas enb vsub vss
-xm1a drain1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ W/L 220 in all, 10 pA at ss j=0
-xm1b drain1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ L=2 for low DIBL
-xm1c drain1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ 880 um2 for 0.3 mV pair sigma
-xm1d drain1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
-xm2a vsub vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ same geometry as M1
-xm2b vsub vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
-xm2c vsub vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
-xm2d vsub vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
-xm3 drain3 vcas drain1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ low VGS holds drain1 near vcas-0.25 V
+xm1a n1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ W/L 220 in all, 10 pA at ss j=0
+xm1b n1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ L=2 for low DIBL
+xm1c n1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ 880 um2 for 0.3 mV pair sigma
+xm1d n1 vref1 vsub vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t00 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ self-cascode top, 16 fingers
+xm1t01 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t02 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t03 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t04 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t05 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t06 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t07 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t08 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t09 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t10 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t11 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t12 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t13 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t14 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm1t15 drain1 vref1 n1 vsub sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2a n2 vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ same geometry as M1
+xm2b n2 vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2c n2 vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2d n2 vj vss vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t00 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ self-cascode top, 16 fingers
+xm2t01 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t02 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t03 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t04 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t05 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t06 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t07 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t08 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t09 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t10 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t11 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t12 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t13 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t14 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm2t15 vsub vj n2 vss sky130_fd_pr__nfet_01v8_lvt w=110 l=0.5 ad=31.9 as=31.9 pd=220.6 ps=220.6
+xm3 drain3 vcas drain1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6 $ wide for low VGS, drain1 0.59 to 0.91 V
 xm4 drain3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power gate, nA only
 .ends fvs_subtractor
 
@@ -162,24 +209,13 @@ xsub6 vref1 s22 vdd vcas selfb6 vsub6 vss fvs_subtractor
 xsub7 vref1 s23 vdd vcas selfb7 vsub7 vss fvs_subtractor
 
 * fine MUX
-xgf0 vsub0 vfvs self0 selfb0 vdd vss fvs_gate
-xgf1 vsub1 vfvs self1 selfb1 vdd vss fvs_gate
-xgf2 vsub2 vfvs self2 selfb2 vdd vss fvs_gate
-xgf3 vsub3 vfvs self3 selfb3 vdd vss fvs_gate
-xgf4 vsub4 vfvs self4 selfb4 vdd vss fvs_gate
-xgf5 vsub5 vfvs self5 selfb5 vdd vss fvs_gate
-xgf6 vsub6 vfvs self6 selfb6 vdd vss fvs_gate
-xgf7 vsub7 vfvs self7 selfb7 vdd vss fvs_gate
+xgf0 vsub0 vfvs self0 vss fvs_pass
+xgf1 vsub1 vfvs self1 vss fvs_pass
+xgf2 vsub2 vfvs self2 vss fvs_pass
+xgf3 vsub3 vfvs self3 vss fvs_pass
+xgf4 vsub4 vfvs self4 vss fvs_pass
+xgf5 vsub5 vfvs self5 vss fvs_pass
+xgf6 vsub6 vfvs self6 vss fvs_pass
+xgf7 vsub7 vfvs self7 vss fvs_pass
 
-* estimated wire loads
-cw_vref1 vref1 vss 120f $ runs past eight subtractors
-cw_vfvs  vfvs  vss 60f  $ runs past eight gates to the comparator
-cw_vj0 s16 vss 20f
-cw_vj1 s17 vss 20f
-cw_vj2 s18 vss 20f
-cw_vj3 s19 vss 20f
-cw_vj4 s20 vss 20f
-cw_vj5 s21 vss 20f
-cw_vj6 s22 vss 20f
-cw_vj7 s23 vss 20f
 .ends fvs_core

@@ -2,7 +2,7 @@
 * outstage.sp    Starved Schmitt output stage with power-on hold
 * ----------------------------------------------------------------------------
 
-.subckt outstage in vdd vss vref vbn vbp vout
+.subckt outstage in vdd vss vref vbn vbp ref vout
 
 * supply detector
 xmdp   dok   vref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts the sink current once vdd exceeds vref by about 0.8 V at 27 C
@@ -19,6 +19,12 @@ xmra_p rst   dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 p
 xmrb_p rst   vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmra_n rst   dok  rmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
 xmrb_n rmid  vrok vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
+
+* reference clamp
+* While the supply or VREF is missing the reference input is held at VSS, so
+* that VFVS settles from below, where the subtractor follower is fast. It
+* falls at only the subtractor's picoamperes when it starts high.
+xmcl   ref   rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for pA leakage at 85 C
 
 * timer
 xmtc   vt    vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit width, a fifth of a unit, about 1 nA and none without ibias

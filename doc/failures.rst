@@ -49,8 +49,7 @@ Each failure met while designing, with its cause and fix.
     at i = 1 while M2 runs at vsub (0.1 V). A design run of one 110/2 um lvt
     device (a deck that was not kept) showed 6.5 to 7.3 mV of VGS shift
     between 0.15 and 0.85 V of VDS, and still about 4 mV at L = 4 and 8 um,
-    so a longer channel alone does not remove it. Not fixed yet: M1's VDS
-    must follow M2's over the codes. The function row stays open.
+    so a longer channel alone does not remove it. Fixed in note 15.
 13. **Subtractor output kicked above its target at start-up.** In the ready
     design run at ss_cold (schematic), vfvs at code (8,0) ended the 100 us
     VDD ramp at 0.674 V against 0.502 V and rose to 0.73 V by 2 ms, then fell
@@ -73,11 +72,39 @@ Each failure met while designing, with its cause and fix.
     was taken back, because the extra path made ngspice's DC operating
     points fail: the detect design run at tt gave 1 error, and two of the
     three fvs_steps temperatures at ff_hot fell back to a transient op (a
-    nodeset on the hold lines did not help). The ready row stays open until
-    the precharge converges in DC.
+    nodeset on the hold lines did not help). Attempt 3 clamps vfvs to VSS
+    while the output stage's timer reset is asserted (supply below its
+    release level, or VREF absent), and lets it go when the timer starts,
+    so vfvs settles from below during the hold delay. The clamp is off in
+    every DC operating point. The ready design run at ss_cold (schematic)
+    then gave 3.96 ms, with vfvs 3.9 mV above its target at (8,5) and
+    16.9 mV below at (8,0) when the hold released. Kept.
 14. **DC operating points fell back to a transient op.** With ``.option
     klu`` or ``gminsteps`` above 1, most of the 64 code points of the step
     sweep fell back silently to a transient operating point and read up to
     155 mV wrong (design runs at tt, schematic). Fix: the solver options
     stay at their defaults, and the step measurement refuses a run log that
     holds a transient op.
+15. **DIBL of the subtractor at low codes, attempts.** Attempt 1 drove M3's
+    gate from a PMOS follower of vref1, so that M1's drain followed vref1
+    and M1 ran at a constant VDS of about 0.27 V. In design runs of the core
+    alone at tt (schematic, a code-sweep deck that was not kept) VFVS then
+    erred from +3.4 mV at (1,0) to -2.2 mV at (8,0) at -40 C, because M2's
+    VDS still spans 0.1 to 0.5 V, and the follower's VSG fell with
+    temperature so far that M1 left saturation at 85 C (-22 mV). M1's drain
+    would have to sit at twice vsub, which no follower of the string can
+    give. Attempt 2 made each device a self-cascode: the L = 2 um bottom
+    fingers set the current and a wide L = 0.5 um top on the same gate takes
+    the drain voltage, so only about 1/17 of the top's own DIBL reaches the
+    current. With M1's drain back on the fixed vcas level (two long diodes
+    at 5 nA, and M3 widened to 100/0.5 um so that M1 keeps 0.09 V or more of
+    VDS at (8,0) at ff_hot) the same core runs gave at most 1.29 mV of error
+    over tt, ss and ff at -40, 27 and 85 C, and the fvs_steps design run at
+    ff_hot gave 0.93 to 1.11 mV with steps of 5.98 to 6.31 mV. Kept.
+16. **GIDL of the fine MUX's PMOS.** In the same core runs VFVS read 2 mV
+    higher at (1,0) than an isolated pair predicted at -40 C. M2 carried
+    2.1 pA more than M1 (25.5 against 23.4 pA): the fine MUX's PMOS devices,
+    with VDD on their gates and vsub or vfvs on their drains, fed GIDL
+    current into the output. The MUX passes 0.1 to 0.5 V only, so it is now
+    NMOS alone, and the error at (1,0) fell from 3.2 to 1.1 mV in that run.
+

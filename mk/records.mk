@@ -25,3 +25,25 @@ gmin-default: logic
 	grep -q '^options = "reltol=1e-4"$$' $(GMIN_CONFIG)
 	signoff sim $(GMIN_CONFIG) fvs_steps --corner ss_cold --samples 0 | tee $(GMIN_LOG)
 	test $$(grep -c '^fvs_steps ss_cold temp=[-0-9]*: step_min_mv=' $(GMIN_LOG)) -eq 3
+
+# ============================================================================
+# fvs_steps mismatch at ff_hot, -40 C
+# ============================================================================
+# Thirty fixed-seed samples of the 64-code sweep at the corner where the
+# smallest step sat closest to its limit. A copy of the configuration adds a
+# sampled row on the smallest step; signoff exits non-zero when a sample
+# misses, so the target keeps the log and passes when every sample printed.
+
+STEPS_MC_CONFIG := $(RECORDS_BUILD)/steps_mismatch.toml
+STEPS_MC_LOG    := $(RECORDS_BUILD)/steps_mismatch.log
+
+.PHONY: steps-mismatch
+
+steps-mismatch: logic
+	mkdir -p $(RECORDS_BUILD)
+	printf '%s\n' 'include = "signoff/chitre.toml"' '[[spec]]' 'name = "step_min_samples"' \
+	    'figure = "fvs_steps.step_min_mv"' 'min = 3.125' 'unit = "mV"' 'samples = 30' \
+	    'corners = ["ff_hot"]' 'reason = "recorded at the corner of the smallest step"' \
+	    'at = {temp = [-40]}' > $(STEPS_MC_CONFIG)
+	-signoff sim $(STEPS_MC_CONFIG) fvs_steps --corner ff_hot --samples 30 --at temp=-40 > $(STEPS_MC_LOG) 2>&1
+	test $$(grep -c 'step_min_mv=' $(STEPS_MC_LOG)) -eq 30
