@@ -22,7 +22,8 @@ xcore vref vss vdd vcas
 + vfvs fvs_core
 cw_vfvs vfvs vss 60f $ estimated wire from the core to the comparator
 xcomparator vtap vfvs vdd vss vbp vbn decision comparator
-xoutstage decision vdd vss vref vbn vbp vfvs vout outstage
+xoutstage decision vdd vss vref vbn vbp nchg vfvs vout outstage
+xchgdet i0 i1 i2 j0 j1 j2 vdd vss vbn vbp nchg chgdet
 
 * bias
 xbias ibias vdd vss vbn vbp vcas bias

@@ -2,7 +2,7 @@
 * outstage.sp    Starved Schmitt output stage with power-on hold
 * ----------------------------------------------------------------------------
 
-.subckt outstage in vdd vss vref vbn vbp ref vout
+.subckt outstage in vdd vss vref vbn vbp nchg ref vout
 
 * supply detector
 xmdp   dok   vref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts the sink current once vdd exceeds vref by about 0.8 V at 27 C
@@ -14,16 +14,19 @@ xmen   vrlo  vref vss  vss sky130_fd_pr__nfet_01v8 w=1    l=2  ad=0.29 as=0.29 p
 xmiv_n vrok  vrlo vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current on slow edges
 xmiv_p vrok  vrlo vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current on slow edges
 
-* timer reset, high while either detector is low
+* timer reset, high while either detector is low or a code change is seen
 xmra_p rst   dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmrb_p rst   vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
+xmrc_p rst   nchg vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmra_n rst   dok  rmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
-xmrb_n rmid  vrok vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
+xmrb_n rmid  vrok rmid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
+xmrc_n rmid2 nchg vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
 
 * reference clamp
-* While the supply or VREF is missing the reference input is held at VSS, so
-* that VFVS settles from below, where the subtractor follower is fast. It
-* falls at only the subtractor's picoamperes when it starts high.
+* While the supply or VREF is missing, and for a moment after a code change,
+* the reference input is held at VSS, so that VFVS settles from below,
+* where the subtractor follower is fast. It falls at only the subtractor's
+* picoamperes when it starts high.
 xmcl   ref   rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for pA leakage at 85 C
 
 * timer

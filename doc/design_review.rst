@@ -35,8 +35,8 @@ open list ``signoff/pending``.
    * - R4
      - A code change leaves VOUT wrong for milliseconds
      - serious
-     - Settling from below where the design allows; the settling time goes in the datasheet
-     - code_change: open, bench not written
+     - A change detector pulses the output stage's reset after any edge of I or J, which clamps vfvs to VSS and blanks VOUT, so VFVS settles from below; the settling time goes in the datasheet
+     - code_change with row code_change_settle (at most 10 ms): 38.1 ms at ss_cold, open (L4)
    * - R5
      - Comparator mismatch line was low
      - minor
@@ -85,13 +85,13 @@ open list ``signoff/pending``.
    * - L1
      - VFVS reads high at the lowest coarse codes (DIBL of M1), so the coarse-boundary step shrinks
      - serious
-     - Not fixed yet: M1's VDS must follow M2's over the codes
-     - fvs_steps prints vfvs_error_mv (6.0 to 10.3 mV); sweep misses at ss_cold, open
+     - M1 and M2 are self-cascodes, so the L = 2 um fingers that set the current see a nearly constant VDS and only a small share of the wide top's DIBL reaches VFVS. A follower that made M1's VDS constant was tried first and left 5.6 mV of spread (design failures, note 15). The fine MUX lost its PMOS, whose GIDL fed vsub (note 16)
+     - fvs_steps with the own row vfvs_error (at most 2 mV): 0.93 to 1.35 mV in the design runs at ss_cold and ff_hot, steps 5.98 to 6.35 mV; sweep at ss_cold 0 errors; ``make steps-mismatch`` records 30 samples at ff_hot, -40 C
    * - L2
      - vcas has no headroom at ss_cold and is kicked above VDD at code edges
      - serious
-     - Not fixed yet
-     - open, together with code_change
+     - With the self-cascodes M1's drain level no longer sets VFVS, so vcas comes from two diodes at 5 nA and sits at 0.86 to 1.26 V over the corners and temperatures, 0.36 V or more below VDD at 1.62 V; a 0.8 pF MIM capacitor holds it at code edges
+     - core design runs at tt, ss and ff, -40 to 85 C; code_change
    * - L3
      - The default reltol gives false code-change transients
      - serious
@@ -100,18 +100,18 @@ open list ``signoff/pending``.
    * - L4
      - Code-change settling up to 29 ms at ss_cold
      - serious
-     - Not fixed yet
-     - code_change: open
+     - VFVS now settles from below after every change of I or J (R4). The last millivolts follow an 11 ms time constant at ss_cold, which grows as the square of the pair's channel length, so 10 ms is out of reach there (design failures, note 17)
+     - code_change with row code_change_settle: 38.1 ms at ss_cold, open
    * - L5
      - The reference is still settling when the hold releases at ss_cold
      - serious
-     - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms. The bench found vfvs 0.17 V high after the ramp at ss_cold, mostly coupled in through the comparator's input gate. Parking vfvs one string unit above its j = 0 level during the hold met the row (7.84 ms) but broke DC convergence and was taken back
-     - ready misses at ss_cold, open
+     - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms. The bench found vfvs 0.17 V high after the ramp at ss_cold, mostly coupled in through the comparator's input gate. vfvs is now clamped to VSS while the output stage's timer reset is asserted, so it settles from below during the hold (design failures, note 13)
+     - ready: 4.03 ms at ss_cold in the design run
    * - L6
      - A late VREF leaves vsub above its target after VREF arrives
      - minor
-     - VOUT stays low, which is safe; the figure is to go in the datasheet
-     - startup_faults (VOUT at most 9.3 mV)
+     - The same clamp holds vfvs at VSS until the output stage sees VREF, so vsub no longer floats or is kicked above its target when VREF arrives
+     - startup_faults (VOUT at most 9.3 mV at ss_cold)
    * - L7
      - The divider comment understated its lag
      - minor

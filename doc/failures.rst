@@ -107,4 +107,24 @@ Each failure met while designing, with its cause and fix.
     with VDD on their gates and vsub or vfvs on their drains, fed GIDL
     current into the output. The MUX passes 0.1 to 0.5 V only, so it is now
     NMOS alone, and the error at (1,0) fell from 3.2 to 1.1 mV in that run.
+17. **Code-change settling at ss_cold, attempts.** The code_change bench
+    holds the detector at a code, changes I or J through the fixture's pins
+    and measures the time until VFVS stays within 1 mV of the new code's
+    operating point. Attempt 1, on the subtractor before note 15 (design run
+    at ss_cold, schematic): 37.9 ms for (8,0) to (1,0), falling from above
+    at M2's picoamperes, and 29.3 ms for (1,7) to (1,0), because an idle
+    subtractor's drain discharges and kicks vsub 96 mV high when it is
+    powered again. Attempt 2, with the self-cascodes and the clamp at
+    power-up only: (8,0) to (1,0) was still 69 mV high after 50 ms. A core
+    design run at ss, -40 C, code (8,0), put 4.45 pF on vsub behind
+    2.51 GOhm (10 pA), a time constant of 11.2 ms. Attempt 3 adds a change
+    detector that pulses the output stage's timer reset for 20 to 40 us
+    after any edge of I or J. The pulse clamps vfvs to VSS and restarts the
+    hold, so VOUT is blanked and VFVS settles from below: 18.6 ms for
+    (8,0) to (1,0), 35.5 ms for (1,7) to (8,0) and 38.1 ms for (1,7) to
+    (1,0) at ss_cold. The last millivolts still follow the 11 ms time
+    constant. Because the capacitance grows as W x L and the current as
+    W/L, only a shorter channel shortens it, and an L = 1 um lvt pair gave
+    less current (3.91 GOhm) and 13.0 ms in the same core run. The row
+    stays open at ss_cold with 38.1 ms.
 

@@ -143,6 +143,29 @@ def steps(code, vfvs):
             "vfvs_error_mv": float(error.max())}
 
 
+# Ideal VFVS step between neighbouring codes, in V
+STEP = VREF / 96
+
+
+def step_error(code, vfvs):
+    """Largest distance of a VFVS step from the ideal 6.25 mV over the 63
+    steps of codes 1 to 64, in mV."""
+    code = np.asarray(code, dtype=float)
+    vfvs = np.asarray(vfvs, dtype=float)
+    require_samples(code, vfvs)
+    if np.any(code != np.round(code)):
+        raise MeasureError("code column holds a non-integer")
+    order = np.argsort(code, kind="stable")
+    if not np.array_equal(code[order], np.arange(1, 65)):
+        raise MeasureError("codes must be exactly 1 to 64, each once")
+
+    step = np.diff(vfvs[order])
+    error = np.abs(step - STEP) * 1e3
+    return {"step_error_mv": float(error.max()),
+            "step_min_mv": float(step.min() * 1e3),
+            "step_max_mv": float(step.max() * 1e3)}
+
+
 def converged(log_text):
     """Refuse a simulation log in which an operating point fell back to a
     transient op, whose result is not a DC solution."""
@@ -382,6 +405,133 @@ def sweep_errors(time, vbat, vout, vdd, ideal, step):
     return errors
 
 
+# Code-change settling band and the settled stretch that must follow it, in V and s
+SETTLE_TOLERANCE = 1e-3
+SETTLE_TAIL = 1e-3
+# Pin crossings closer than this belong to one code change, in s. A window
+# also ends this long before the next change, because the decoder moves the
+# nodes before the pins reach half VDD.
+EDGE_SPREAD = 1e-5
+CODE_PINS = ("i0", "i1", "i2", "j0", "j1", "j2", "rng")
+# Node columns and the prefix of their figures
+SETTLE_NODES = {"vfvs": "settle", "vtap": "tap_settle"}
+
+
+def decode(levels, vdd, what):
+    """Code (i, j, rng) from the seven pin levels, each within 10 % of a rail."""
+    levels = np.asarray(levels, dtype=float)
+    if np.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        raise MeasureError(f"{what}: a code pin sits between the rails")
+    bits = [int(level > vdd / 2) for level in levels]
+    return (1 + bits[0] + 2 * bits[1] + 4 * bits[2],
+            bits[3] + 2 * bits[4] + 4 * bits[5],
+            bits[6])
+
+
+def label(code):
+    i, j, rng = code
+    return f"{i}{j}{'h' if rng else 'l'}"
+
+
+def code_edges(time, pins, vdd):
+    """Moments of the code changes, the first pin crossing of each."""
+    moments = []
+    for values in pins:
+        index, fraction, _ = crossings(values, vdd / 2)
+        moments.extend(at(time, index, fraction))
+
+    edges = []
+    for moment in sorted(moments):
+        if not edges or moment - edges[-1] >= EDGE_SPREAD:
+            edges.append(float(moment))
+    return edges
+
+
+def settling(time, wave, final, start, stop):
+    """Time from START until WAVE stays within the band around FINAL up to STOP.
+
+    A wave outside the band at its last sample, or inside it for less than
+    the settled stretch, never settles (an error).
+    """
+    inside = (time >= start) & (time <= stop)
+    window_time = time[inside]
+    excess = np.abs(wave[inside] - final) - SETTLE_TOLERANCE
+    if len(window_time) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.6g} s and {stop:.6g} s")
+    if excess[-1] > 0:
+        raise MeasureError(f"still {(excess[-1] + SETTLE_TOLERANCE) * 1e3:.3g} mV "
+                           f"from the settled level at {window_time[-1]:.6g} s")
+
+    outside = np.flatnonzero(excess > 0)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    share = excess[last] / (excess[last] - excess[last + 1])
+    moment = window_time[last] + share * (window_time[last + 1] - window_time[last])
+    if stop - moment < SETTLE_TAIL:
+        raise MeasureError(f"settled at {moment:.6g} s, less than "
+                           f"{SETTLE_TAIL * 1e3:g} ms before {stop:.6g} s")
+    return float(moment - start)
+
+
+def settle(time, pins, nodes, finals, vdd):
+    """Settling of each node after every code change, in ms.
+
+    PINS holds the seven code pin waveforms (I[2:0], J[2:0], RNG), NODES maps
+    a node name to its waveform and FINALS maps a code to the settled level
+    of each node from an operating point. The nodes must already be settled
+    before the first change. A transition met twice gives its worse time.
+    """
+    time = np.asarray(time, dtype=float)
+    pins = [np.asarray(values, dtype=float) for values in pins]
+    nodes = {name: np.asarray(values, dtype=float) for name, values in nodes.items()}
+    require_samples(time, *pins, *nodes.values())
+    require_rising("time", time)
+    if len(pins) != len(CODE_PINS):
+        raise MeasureError(f"{len(pins)} code pins, {len(CODE_PINS)} expected")
+
+    edges = code_edges(time, pins, vdd)
+    if not edges:
+        raise MeasureError("the code never changes")
+    bounds = [float(time[0])] + edges + [float(time[-1])]
+    codes = []
+    for start, stop in zip(bounds, bounds[1:]):
+        middle = int(np.searchsorted(time, (start + stop) / 2))
+        levels = [values[middle] for values in pins]
+        codes.append(decode(levels, vdd, f"code at {time[middle]:.6g} s"))
+    for code in codes:
+        if code not in finals:
+            raise MeasureError(f"no operating point for code {label(code)}")
+
+    for name, wave in nodes.items():
+        try:
+            late = settling(time, wave, finals[codes[0]][name], time[0], edges[0] - EDGE_SPREAD)
+        except MeasureError as error:
+            late = error
+        if late:
+            reason = late if isinstance(late, MeasureError) else f"left the band until {late:.6g} s"
+            raise MeasureError(f"{name} is not settled before the first code change ({reason})")
+
+    # every window is measured before a failure is raised, so that it names them all
+    figures = {}
+    failures = []
+    stops = [moment - EDGE_SPREAD for moment in edges[1:]] + [float(time[-1])]
+    for start, stop, before, after in zip(edges, stops, codes, codes[1:]):
+        for name, wave in nodes.items():
+            try:
+                seconds = settling(time, wave, finals[after][name], start, stop)
+            except MeasureError as error:
+                failures.append(f"{name}, {label(before)} to {label(after)} "
+                                f"at {start:.6g} s: {error}")
+                continue
+            figure = f"{SETTLE_NODES[name]}_{label(before)}_{label(after)}_ms"
+            figures[figure] = max(figures.get(figure, 0.0), seconds * 1e3)
+    if failures:
+        raise MeasureError("; ".join(failures))
+    figures["settle_max_ms"] = max(figures.values())
+    return figures
+
+
 # ============================================================================
 # Command line
 # ============================================================================
@@ -407,6 +557,11 @@ def run_steps(directory, vdd, options):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
     return steps(*load(directory, "steps.txt", ["code", "vfvs"]))
+
+
+def run_core_steps(directory, vdd, options):
+    converged(read_log(directory))
+    return step_error(*load(directory, "steps.txt", ["code", "vfvs"]))
 
 
 def run_thr(directory, vdd, options):
@@ -474,6 +629,37 @@ def run_sweep(directory, vdd, options):
     return {"errors": sum(figures.values()), **figures}
 
 
+def read_log(directory):
+    path = os.path.join(directory, "run.log")
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def run_settle(directory, vdd, options):
+    converged(read_log(directory))
+    if not options.finals:
+        raise MeasureError("no operating point file given")
+
+    finals = {}
+    for filename in options.finals:
+        path = os.path.join(directory, filename)
+        table = read_table(path)
+        if len(table[next(iter(table))]) != 1:
+            raise MeasureError(f"{path}: one operating point expected")
+        levels = [column(table, name, path)[0] for name in CODE_PINS]
+        code = decode(levels, vdd, path)
+        if code in finals:
+            raise MeasureError(f"{path}: code {label(code)} given twice")
+        finals[code] = {name: float(column(table, name, path)[0]) for name in SETTLE_NODES}
+
+    columns = load(directory, options.transient, ["time", *CODE_PINS, *SETTLE_NODES])
+    nodes = dict(zip(SETTLE_NODES, columns[1 + len(CODE_PINS):]))
+    return settle(columns[0], columns[1:1 + len(CODE_PINS)], nodes, finals, vdd)
+
+
 KINDS = {
     "steps":     run_steps,
     "thr":       run_thr,
@@ -485,6 +671,8 @@ KINDS = {
     "unpowered": run_unpowered,
     "detect":    run_detect,
     "sweep":     run_sweep,
+    "settle":    run_settle,
+    "core_steps": run_core_steps,
 }
 
 
@@ -515,6 +703,11 @@ def parse_arguments(argv):
         if kind == "release":
             sub.add_argument("--file", dest="files", action="append", metavar="FILE",
                              help="data file with time, vdd and the node")
+        if kind == "settle":
+            sub.add_argument("--file", dest="transient", default="tran.txt", metavar="FILE",
+                             help="transient with the code pins and nodes (default tran.txt)")
+            sub.add_argument("--final", dest="finals", action="append", metavar="FILE",
+                             help="operating point of one code, repeatable")
     return parser.parse_args(argv)
 
 

@@ -23,7 +23,7 @@ xcmp  inp inn vdd 0 vbp vbn out comparator
 * output stage as load
 rref  vref0 vref 10k
 vref0 vref0 0 0.6
-xout  out vdd 0 vref vbn vbp ref vout outstage
+xout  out vdd 0 vref vbn vbp vdd ref vout outstage
 cref  ref   0 100f
 .save v(out) v(inp) v(half) v(tup) v(tdn)
 
