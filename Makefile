@@ -11,6 +11,8 @@ all: logic typical
 include mk/logic.mk
 include mk/gmid.mk
 include mk/records.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 # ============================================================================
 # Typical-corner run
@@ -20,7 +22,7 @@ include mk/records.mk
 # sign-off run of signoff/chitre.toml does not repeat it at every corner.
 TYPICAL_RUN := build/signoff/typical.sim.typical/spec/typical/tt
 
-typical: logic
+typical: logic layout
 	mkdir -p build
 	printf '%s\n' 'include = "signoff/chitre.toml"' '[[bench]]' 'name = "typical"' \
 	    'deck = "benches/typical.sp"' 'post = "python3 tools/typical.py"' > build/typical.toml
@@ -34,10 +36,10 @@ typical: logic
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/chitre.toml
 
-test: unit signoff
+test: unit signoff signoff-core
 
 clean:
 	rm -rf build

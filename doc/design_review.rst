@@ -65,8 +65,8 @@ open list ``signoff/pending``.
    * - S2
      - No row is shown with the extracted FVS core
      - serious
-     - Binding benches are to be run with the extracted core once it is drawn
-     - drawn_core: open, the core is not drawn
+     - The core is drawn (layout/fvs_core.py) and every row of the detector is simulated with its extracted netlist
+     - ``signoff run signoff/fvs_core.toml`` (DRC, LVS, core_steps on the extracted core) and every row of ``signoff/chitre.toml``
    * - S3
      - On a 1 s VDD ramp the hold releases below the working supply
      - serious

@@ -127,4 +127,14 @@ Each failure met while designing, with its cause and fix.
     W/L, only a shorter channel shortens it, and an L = 1 um lvt pair gave
     less current (3.91 GOhm) and 13.0 ms in the same core run. The row
     stays open at ss_cold with 38.1 ms.
+18. **LVS counted too many device groups in the core.** Each M2 half had its
+    own n2 node, so netgen saw 48 groups against 40. Fix: one n2 strap runs
+    across the slice in the lower row.
+19. **DRC faults in the first drawn core.** Single kit resistor cells at a
+    0.83 um pitch left 0.26 um gaps in the p+ implant (psdm.1), the n-well
+    strips between the isolated p-wells had no taps (nwell.4), 0.4 um via
+    pads on 0.32 um metal-2 straps made notches (m2.2), and a via centred on
+    a resistor pad fell off the 5 nm grid. Fix: one implant rectangle over
+    the string, an n-tap column in every strip joined to the VDD tap, 0.4 um
+    straps, and via centres snapped to 10 nm.
 
