@@ -11,7 +11,8 @@ all: logic typical
 include mk/logic.mk
 include mk/gmid.mk
 include mk/records.mk
--include mk/crossings.mk
+include mk/crossings.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # ============================================================================

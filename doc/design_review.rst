@@ -122,3 +122,14 @@ open list ``signoff/pending``.
      - minor
      - The output stage filters the comparator's short pulses; to be stated in the datasheet
      - not run as a bench
+   * - X1
+     - Crossings: ss at 85 C, ff at -40 C (both at 1.62 V), and passives against transistors
+     - serious
+     - Every block bench meets its limits at the four crossing corners except thr_60l at ff, -40 C, which gave no value because of a false transient of the poly resistor model
+     - ``make crossings``, recorded in the crossing runs document; the open case stands in the open list
+   * - X2
+     - The fine complement selects wired from the coarse selects (a copy slip in the decoder)
+     - minor
+     - The self-checking decoder bench compares every output with its own model
+     - planted fault fine_complement_from_coarse, caught by logic_bench
+

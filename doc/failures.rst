@@ -137,4 +137,9 @@ Each failure met while designing, with its cause and fix.
     a resistor pad fell off the 5 nm grid. Fix: one implant rectangle over
     the string, an n-tap column in every strip joined to the VDD tap, 0.4 um
     straps, and via centres snapped to 10 nm.
+20. **Divider string ran away in a crossing run.** At ff, -40 C and 1.62 V
+    (crossing run of thr_60l, schematic) the string node above the tap fell
+    to -1.1 V in one time step as the comparator switched, and on to -28 V,
+    so VOUT never rose. The same deck with the gear method, a 1 us step or
+    trtol = 1 did not show it. Not mended: the case stays open.
 
