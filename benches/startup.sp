@@ -30,12 +30,14 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vout)
+save v(vout) v(vdd) v(xbench.xdut.vfvs)
 
 * code (8,5), VBAT 3.796875 V
 tran 5u 25.1m 0 5u
 let vout = v(vout)
-wrdata tran85.txt vout
+let supply = v(vdd)
+let vfvs = v(xbench.xdut.vfvs)
+wrdata tran85.txt vout supply vfvs
 meas tran vout_max_85_v max v(vout) from=0 to=25.1m
 
 * code (8,0), VBAT 4.05 V
@@ -45,7 +47,9 @@ alterparam vbat = 4.05
 reset
 tran 5u 25.1m 0 5u
 let vout = v(vout)
-wrdata tran80.txt vout
+let supply = v(vdd)
+let vfvs = v(xbench.xdut.vfvs)
+wrdata tran80.txt vout supply vfvs
 meas tran vout_max_80_v max v(vout) from=0 to=25.1m
 .endc
 .end
