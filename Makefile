@@ -13,6 +13,7 @@ include mk/gmid.mk
 include mk/records.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/model.mk
 include mk/layout.mk
 
 # ============================================================================

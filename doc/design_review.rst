@@ -132,4 +132,9 @@ open list ``signoff/pending``.
      - minor
      - The self-checking decoder bench compares every output with its own model
      - planted fault fine_complement_from_coarse, caught by logic_bench
+   * - X3
+     - The model must follow the transistors within 10 mV at 16 codes on both ranges
+     - serious
+     - The model takes VFVS gain and offset, divider ratio, tap leakage, comparator offset and hysteresis from block runs at the same corner
+     - model bench with row model_agreement at every corner; planted fault divider_unit_short moves the fitted ratio and is caught by threshold_high
 

@@ -142,4 +142,13 @@ Each failure met while designing, with its cause and fix.
     to -1.1 V in one time step as the comparator switched, and on to -28 V,
     so VOUT never rose. The same deck with the gear method, a 1 us step or
     trtol = 1 did not show it. Not mended: the case stays open.
+21. **False swing in a model-bench ramp.** At ss_cold, code (7,6) low, one
+    detector ramp of the model bench showed vfvs and vtap swing for one
+    time step as the comparator switched, read as chatter. Fix: the model
+    bench's detector deck runs with the gear method, and its ramps are
+    centred on the threshold that the divider and comparator fits predict,
+    so that a divider off by 1.6 % still trips inside the window.
+22. **NaN from the compiled model.** OpenVAF's tanh returned NaN for large
+    arguments, so the model's operating point failed. Fix: the arguments
+    are clipped.
 
