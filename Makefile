@@ -14,6 +14,7 @@ include mk/records.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/datasheet.mk
 include mk/layout.mk
 
 # ============================================================================

@@ -36,3 +36,11 @@ def run_measure(folder, *arguments, vdd="1.8"):
 def printed_figures(stdout):
     pairs = [line.split(" = ") for line in stdout.splitlines()]
     return {name: float(value) for name, value in pairs}
+
+
+def write_steps(path, code, vfvs):
+    """A steps.txt as the step benches write it."""
+    with open(path, "w") as handle:
+        handle.write(" v-sweep  code  vfvs\n")
+        for number, value in zip(code, vfvs):
+            handle.write(f" {number:.10e}  {number:.10e}  {value:.10e}\n")

@@ -9,14 +9,7 @@ import unittest
 
 import numpy as np
 
-from tests.support import CASES, measure, printed_figures, run_measure
-
-
-def write_steps(path, code, vfvs):
-    with open(path, "w") as handle:
-        handle.write(" v-sweep  code  vfvs\n")
-        for number, value in zip(code, vfvs):
-            handle.write(f" {number:.10e}  {number:.10e}  {value:.10e}\n")
+from tests.support import CASES, measure, printed_figures, run_measure, write_steps
 
 
 # ============================================================================

@@ -9,20 +9,13 @@ import unittest
 
 import numpy as np
 
-from tests.support import CASES as ALL_CASES, measure, run_measure  # noqa: E402
+from tests.support import CASES as ALL_CASES, measure, run_measure, write_steps  # noqa: E402
 
 CASES = os.path.join(ALL_CASES, "measure_vfvs")
 
 
 def code_number(coarse, fine):
     return 8 * (coarse - 1) + 8 - fine
-
-
-def write_steps(path, code, vfvs):
-    with open(path, "w") as handle:
-        handle.write(" v-sweep  code  vfvs\n")
-        for number, value in zip(code, vfvs):
-            handle.write(f" {number:.10e}  {number:.10e}  {value:.10e}\n")
 
 
 # ============================================================================

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import sys
 
@@ -86,6 +87,36 @@ def startup_plot(spec, out, label):
     save(figure, os.path.join(out, "startup.png"), label)
 
 
+# ============================================================================
+# Threshold error against code
+# ============================================================================
+
+def threshold_plot(spec, out, label):
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4), sharey=True)
+    for corner in CORNERS:
+        path = os.path.join(spec, "model", corner, "model_fit.json")
+        try:
+            with open(path) as handle:
+                thresholds = json.load(handle)["transistor_mv"]
+        except (OSError, ValueError, KeyError) as error:
+            raise MeasureError(f"{path}: {error}") from None
+        for axis, suffix, gain in ((axes[0], "h", 9.0), (axes[1], "l", 4.5)):
+            codes, errors = [], []
+            for key in sorted(k for k in thresholds if k.endswith(suffix)):
+                i, j = int(key[0]), int(key[1])
+                codes.append(8 * (i - 1) + 8 - j)
+                errors.append(thresholds[key] - 1e3 * gain * (i + 2 - j / 8) / 12 * 0.6)
+            axis.plot(codes, errors, "o-", color=COLOURS[corner], label=corner)
+    axes[0].set_title("high range, 9 x VFVS", fontsize=9)
+    axes[1].set_title("low range, 4.5 x VFVS", fontsize=9)
+    axes[0].set_ylabel("threshold - ideal (mV)")
+    for axis in axes:
+        axis.set_xlabel("code n, (1,0) to (8,7)")
+        axis.axhline(0, color="gray", linewidth=0.8)
+    axes[1].legend(fontsize=7)
+    save(figure, os.path.join(out, "threshold_error.png"), label)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures from a sign-off run")
     parser.add_argument("spec", help="the run's spec folder, e.g. build/signoff/chitre/spec")
@@ -96,6 +127,7 @@ def main(argv=None):
         vfvs_plot(options.spec, options.out, options.label)
         loop_plot(options.spec, options.out, options.label)
         startup_plot(options.spec, options.out, options.label)
+        threshold_plot(options.spec, options.out, options.label)
     except MeasureError as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)
         return 1

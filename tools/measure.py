@@ -124,9 +124,8 @@ def ideal_vfvs(code):
     return (coarse + 2 - fine / 8) / 12 * VREF
 
 
-def steps(code, vfvs):
-    """Smallest and largest VFVS step over codes 1 to 64, and the largest
-    distance from the ideal VFVS, in mV."""
+def code_order(code, vfvs):
+    """Codes and VFVS as arrays, with the order that sorts codes 1 to 64."""
     code = np.asarray(code, dtype=float)
     vfvs = np.asarray(vfvs, dtype=float)
     require_samples(code, vfvs)
@@ -135,6 +134,13 @@ def steps(code, vfvs):
     order = np.argsort(code, kind="stable")
     if not np.array_equal(code[order], np.arange(1, 65)):
         raise MeasureError("codes must be exactly 1 to 64, each once")
+    return code, vfvs, order
+
+
+def steps(code, vfvs):
+    """Smallest and largest VFVS step over codes 1 to 64, and the largest
+    distance from the ideal VFVS, in mV."""
+    code, vfvs, order = code_order(code, vfvs)
 
     step = np.diff(vfvs[order]) * 1e3
     error = np.abs(vfvs - ideal_vfvs(code)) * 1e3
@@ -150,14 +156,7 @@ STEP = VREF / 96
 def step_error(code, vfvs):
     """Largest distance of a VFVS step from the ideal 6.25 mV over the 63
     steps of codes 1 to 64, in mV."""
-    code = np.asarray(code, dtype=float)
-    vfvs = np.asarray(vfvs, dtype=float)
-    require_samples(code, vfvs)
-    if np.any(code != np.round(code)):
-        raise MeasureError("code column holds a non-integer")
-    order = np.argsort(code, kind="stable")
-    if not np.array_equal(code[order], np.arange(1, 65)):
-        raise MeasureError("codes must be exactly 1 to 64, each once")
+    code, vfvs, order = code_order(code, vfvs)
 
     step = np.diff(vfvs[order])
     error = np.abs(step - STEP) * 1e3
