@@ -19,6 +19,10 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
+# The flow must not join a calling make's job server: under make -j its
+# floorplan rules raced and stopped.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # place and route
 # abc hangs under a long TMPDIR, so the flow gets /tmp.
 (cd "$work" && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
