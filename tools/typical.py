@@ -110,7 +110,7 @@ def plot(directory, vdd, settings, path):
     for axis in list(axes.flat)[len(settings):]:
         axis.axis("off")
     axes.flat[0].legend(fontsize=7)
-    figure.suptitle("Chitre schematic, tt, 1.8 V, 27 C: VOUT against VBAT "
+    figure.suptitle("Chitre, extracted FVS core, tt, 1.8 V, 27 C: VOUT against VBAT "
                     "(make typical, tools/typical.py)", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
