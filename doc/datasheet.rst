@@ -1,0 +1,201 @@
+Chitre battery-voltage detector
+===============================
+
+1 Description
+-------------
+
+Chitre compares a divided copy of VBAT with VFVS, a programmable reference
+made by fine voltage-step subtraction (Someya et al., fine voltage-step
+subtraction, Section III-A), and drives VOUT high while VBAT is above the
+programmed threshold. The coarse code I and the fine code J select one of
+64 thresholds on each of two ranges:
+
+* VFVS = (i + 2 - j/8)/12 x VREF, with i = I + 1 (1 to 8) and j = J (0 to 7)
+* high range (RNG = 1): threshold = 9 x VFVS, 0.956 to 4.5 V in 56.25 mV steps
+* low range (RNG = 0): threshold = 4.5 x VFVS, 0.478 to 2.25 V in 28.125 mV steps
+
+The threshold is the midpoint of the rising and falling trip points. The
+macro is built on SKY130 and is untrimmed.
+
+2 Pins
+------
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VBAT
+     - input
+     - battery, 0 to 5.0 V, into a 108 MOhm divider
+   * - VREF
+     - input
+     - 0.6 V reference, powered with VDD
+   * - IBIAS
+     - input
+     - 10 nA bias current into the macro
+   * - I[2:0], J[2:0]
+     - input
+     - coarse and fine code, VDD logic levels
+   * - RNG
+     - input
+     - range, 1 for the high range
+   * - VOUT
+     - output
+     - high while VBAT is above the threshold
+
+3 Operation
+-----------
+
+VBAT is divided by nine identical poly units, and an NMOS switch takes the
+tap at 1/9 (high range) or 2/9 (low range). VREF drives a string of 96
+identical poly units. A coarse MUX takes the tap of I, and eight subtractors
+each subtract one fine tap, 16 to 23 units from the bottom. Each subtractor
+is a pair of matched subthreshold followers that carry one current, so the
+upper device's source sits one fine tap below the coarse tap. Both devices
+are self-cascodes, so the drain voltage of the upper device does not reach
+VFVS. Only the selected subtractor is powered, and an NMOS MUX passes its
+output to the comparator. The comparator has about 3 mV of built-in
+hysteresis at its input, and a current-limited Schmitt stage drives VOUT.
+
+VOUT is held low after power-up until VDD has passed the supply detector's
+release level (1.29 to 1.55 V), VREF is present and a delay timed from
+IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
+settles from below, where the subtractor follower is fast. A change of I or
+J pulses the same reset, so VOUT is blanked and VFVS again settles from
+below. A change of RNG is not blanked.
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives every row of the specification and the project's own
+rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
+1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
+resistors and capacitors low). The ext columns come from the CI run of
+``signoff run signoff/chitre.toml`` on commit d458e82, with the FVS core
+extracted from its layout and the other blocks as schematics. The sch
+columns come from ``make schematic-run`` (every block as a schematic) on
+the same circuits, which leaves out the model, logic and flow benches. A
+row with several temperatures shows its worst value, and a reported row
+shows its range. Rows at the typical corner alone show no value elsewhere.
+Figures of the model_agreement row compare the Verilog-A model with the
+transistors. The logic and flow rows come from event simulation and from
+the OpenROAD flow of the decoder, with no process corner.
+
+.. include:: characteristics.rst
+
+5 Settling
+----------
+
+After power-up, VOUT is held low until the release and VFVS approaches its
+value from below. The ready row gives the time from the end of a 100 us
+VDD ramp until VOUT is valid with VBAT one step above the threshold. The
+time until VFVS is within 1 mV of its settled value was read from the
+start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
+fvs_steps value of the same code, corner and temperature, in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ready (row)
+     - VFVS within 1 mV, code (8,5)
+     - VFVS within 1 mV, code (8,0)
+   * - tt
+     - 3.39 ms
+     - 3.3 ms
+     - 3.0 ms
+   * - ss_cold
+     - 4.03 ms
+     - 7.6 ms
+     - not within 25 ms (2.8 mV low at 25 ms)
+   * - ff_hot
+     - 2.87 ms
+     - 1.0 ms
+     - 1.0 ms
+
+The times are counted from the end of the ramp. At ss_cold the (8,0) code
+uses the subtractor with the least current, and VFVS is still 2.8 mV
+(25 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
+reports a battery that is up to 25 mV below the threshold as good until
+then.
+
+After a change of I or J, VOUT is blanked for the hold delay and VFVS
+settles from below. The code_change_settle row gives the worst time to
+within 1 mV over the transitions (8,0) to (1,7), (1,7) to (8,0), (1,0) to
+(1,7), (1,7) to (1,0), (8,0) to (1,0) and a range flip. At ss_cold the
+last millivolts follow the subtractor's time constant of about 11 ms, so a
+change takes up to 38 ms there, which misses the project's own 10 ms
+limit. A change of RNG moves only the divider tap, which settles in about
+0.2 ms.
+
+A VREF that arrives late keeps VOUT low and VFVS clamped to VSS until the
+output stage sees it. A VDD dip below the release level re-arms the hold.
+
+6 Yield
+-------
+
+``make yield`` draws 10,000 samples of the model from block mismatch runs
+at the typical corner (VFVS, divider ratio and comparator offset). Its
+record, doc/yield_record.txt, gives 100.00 % of the samples within
+4.219 V +- 110 mV at code (8,5) high, with a mean of 4217.4 mV and a sigma
+of 9.50 mV (seed 20261222). The transistor mismatch row of the sign-off
+run (30 samples of the whole detector) gives a sigma of 8.54 mV.
+
+7 Figures
+---------
+
+Each figure below was generated by tools/datasheet_plots.py from the CI
+run named in Section 4 (extracted core).
+
+.. figure:: vfvs_code.png
+
+   VFVS against code, and its distance from the ideal value, at the three
+   corners and -40, 27 and 85 C.
+
+.. figure:: threshold_error.png
+
+   Transistor threshold minus its ideal value at codes (1,0) to (8,7) on
+   both ranges, from the model bench.
+
+.. figure:: vout_vbat.png
+
+   VOUT against VBAT at code (8,5) high, rising and falling, with the
+   hysteresis, at the three corners.
+
+.. figure:: startup.png
+
+   Start-up: VDD ramp, VOUT and VFVS at code (8,5) with VBAT at 90 % of
+   the threshold.
+
+.. figure:: fvs_core_layout.png
+
+   The drawn FVS core (396.6 x 351.0 um), generated by layout/fvs_core.py
+   with KLayout.
+
+8 What was not run
+------------------
+
+* The thr_60l crossing at ff, -40 C and 1.62 V gave no value, because the
+  poly resistor model ran away in one time step; the same deck with the
+  gear method met it. The sign-off options were not changed.
+* Only the FVS core is drawn. The divider, comparator, output stage, bias,
+  change detector and the decoder's placement in the macro are schematics
+  with estimated wire loads; the decoder alone went through the OpenROAD
+  flow.
+* Noise was not simulated. ngspice devices are silent in transient.
+* The 30-sample step run at ff_hot and -40 C (``make steps-mismatch``)
+  was stopped after eight samples, whose steps lie between 5.53 and
+  7.03 mV (doc/steps_mismatch.rst).
+* Supply steps and dips (design review L8) were seen in design runs only:
+  a 360 mV step in 1 us moved VFVS by about 38 mV at tt and VOUT by at
+  most 5 mV, and a dip below the release level re-arms the hold.
+* The VBAT pin current at ff_hot is above the typical-corner limit of
+  50 nA (54.4 nA with VDD off, unpowered bench); the limit applies at the
+  typical corner.

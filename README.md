@@ -20,53 +20,80 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 
 ## Results
 
-The figures below come from the schematic (blocks as hand-written SPICE
-subcircuits, the decoder as kit standard cells), not from an extracted
-layout. They were printed by a fresh-clone CI run of `signoff run
-signoff/chitre.toml` on the circuits and benches of this commit. Steps are
-the worst over -40, 27 and 85 C at each corner. The ready figures at tt and
-ff_hot come from that run's bench output, because the row as a whole was not
-measured while ss_cold gave no value.
+The table gives every row of `signoff/chitre.toml` at the three sign-off
+corners. The ext columns come from the fresh-clone CI run of `signoff run
+signoff/chitre.toml` on commit d458e82, with the FVS core extracted from
+its layout (capacitance only) and the other blocks as schematics. The sch
+columns come from `make schematic-run` (every block as a schematic) on the
+same circuits, which leaves out the model, logic and flow benches. A row
+with several temperatures shows its worst value, a reported row its range,
+and a row held at the typical corner shows no value elsewhere. The table
+is written by `tools/results_table.py` (`make datasheet`).
 
-| Row | Bench | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| step_min, smallest VFVS step | fvs_steps | 4.20 mV | 4.85 mV | 3.78 mV | at least 3.125 mV |
-| step_max, largest VFVS step | fvs_steps | 6.54 mV | 6.38 mV | 6.64 mV | at most 9.375 mV |
-| threshold_high, code (8,5) high | thr_85h | 4218.2 mV | 4233.8 mV | 4194.8 mV | 4184 to 4254 mV |
-| threshold_low, code (6,0) low | thr_60l | 1808.2 mV | 1815.2 mV | 1797.6 mV | 1780 to 1820 mV |
-| mismatch, sigma of 30 samples at (8,5) high | thr_85h | 8.35 mV | tt only | tt only | 25 mV (stretch 14 mV) |
-| hysteresis_high, reported | thr_85h | 33.2 mV | 34.0 mV | 34.4 mV | none |
-| hysteresis_low, reported | thr_60l | 20.0 mV | 21.2 mV | 20.4 mV | none |
-| delay_rise_high | delay_85h | 105.3 us | 116.4 us | 95.7 us | at most 200 us |
-| delay_fall_high | delay_85h | 96.9 us | 114.0 us | 84.8 us | at most 200 us |
-| delay_rise_low | delay_60l | 96.4 us | 107.7 us | 86.7 us | at most 200 us |
-| delay_fall_low | delay_60l | 89.8 us | 106.0 us | 77.7 us | at most 200 us |
-| startup, VOUT during and 25 ms after the ramp | startup | 6.3 mV | 9.3 mV | 4.0 mV | at most 0.2 V |
-| ready, VOUT valid after the ramp | ready | 3.32 ms | open: (8,0) not valid within 25 ms | 2.81 ms | at most 10 ms |
-| idd, VDD current at 3.7 V | currents | 41.7 nA | tt only | tt only | 250 nA (stretch 120 nA) |
-| ivbat, VBAT pin current at 4.2 V | currents | 38.9 nA | tt only | tt only | at most 50 nA |
-| function_typical, 256 checks over 128 settings | detect | 0 errors | tt only | tt only | 0 |
-| function, VBAT 0 to 5.0 V and back | sweep | 0 errors | open: 1 error | 0 errors | 0 |
-| startup_vref_late (own row) | startup_faults | 6.3 mV | 9.3 mV | 4.0 mV | at most 0.2 V |
-| startup_no_ibias (own row) | startup_faults | 6.3 mV | 9.3 mV | 4.0 mV | at most 0.2 V |
-| startup_slow, 1 s VDD ramp (own row) | startup_slow | 1.0 mV | 5.3 mV | 1.1 mV | at most 0.2 V |
-| release_level on the 1 s ramp, reported | startup_slow | 1.41 V | 1.55 V | 1.29 V | none |
+| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
+|---|---|---|---|---|---|---|---|
+| step_min | at least 3.125 mV | 6.093 | 6.078 | 6.093 | 6.070 | 6.091 | 6.082 |
+| step_max | at most 9.375 mV | 6.336 | 6.396 | 6.353 | 6.505 | 6.317 | 6.328 |
+| threshold_high | 4184 to 4254 mV | 4211.4 | 4211.4 | 4212.2 | 4212.2 | 4210.4 | 4209.6 |
+| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.8 | 1799.0 | 1798.9 | 1798.6 | 1797.8 |
+| mismatch | at most 25 mV | 10.60 | 8.541 | no value | no value | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 10.60 | 8.541 | no value | no value | no value | no value |
+| hysteresis_high | reported | 33.20 | 33.20 | 34.00 | 34.00 | 34.40 | 34.40 |
+| hysteresis_low | reported | 19.60 | 19.60 | 20.80 | 20.51 | 20.00 | 20.00 |
+| delay_rise_high | at most 200 us | 105.3 | 105.3 | 116.0 | 116.0 | 95.52 | 95.68 |
+| delay_fall_high | at most 200 us | 97.01 | 96.57 | 110.0 | 108.9 | 85.07 | 84.94 |
+| delay_rise_low | at most 200 us | 96.50 | 96.46 | 107.2 | 107.5 | 86.88 | 86.75 |
+| delay_fall_low | at most 200 us | 89.93 | 89.92 | 103.0 | 102.9 | 78.02 | 77.72 |
+| startup | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
+| ready | at most 10 ms | 3.389 | 3.389 | 4.029 | 4.029 | 2.873 | 2.872 |
+| idd | at most 250 nA | 42.89 | 42.89 | no value | no value | no value | no value |
+| idd_stretch | at most 120 nA (stretch) | 42.89 | 42.89 | no value | no value | no value | no value |
+| ivbat | at most 50 nA | 38.86 | 38.86 | no value | no value | no value | no value |
+| function_typical | at most 0 | 0 | 0 | no value | no value | no value | no value |
+| function | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_agreement | at most 10 mV | no value | 0.9870 | no value | 0.8690 | no value | 1.040 |
+| logic_bench | at most 0 | no value | 0 | no value | no value | no value | no value |
+| logic_reset | at most 0 | no value | 0 | no value | no value | no value | no value |
+| flow_violations | at most 0 | no value | 0 | no value | no value | no value | no value |
+| slack_slow | at least 0 ns | no value | 3.163 | no value | no value | no value | no value |
+| slack_fast | at least 0 ns | no value | 4.319 | no value | no value | no value | no value |
+| vfvs_error | at most 2 mV | 1.245 | 1.174 | 1.347 | 1.302 | 1.170 | 1.115 |
+| code_change_settle | at most 10 ms | 2.609 | no value | 38.08 | no value | 2.485 | no value |
+| startup_vref_late | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
+| startup_no_ibias | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
+| startup_slow | at most 0.2 V | 0.0010 | 0.0010 | 0.0053 | 0.0053 | 0.0011 | 0.0011 |
+| release_level | reported | 1.409 | 1.409 | 1.555 | 1.555 | 1.287 | 1.287 |
+| unpowered_vdd | reported | 0.0000 | 0.0000 | 0.0000 | -0.0000 | -0.0000 | -0.0000 |
 
-The typical run (`make`, schematic, tt) puts the threshold within 8.3 mV of
-its ideal value at (8,5) high, at (8,0) on both ranges and at (6,0) low. It
-reads 35.6 mV high at (4,3) high, 69.6 mV high at (1,7) high and 34.8 mV high
-at (1,7) low, because VFVS reads high at the lower coarse codes. Its plot of VOUT against VBAT is
-`doc/vout_vbat_typical.png`.
+The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
+passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
+an LVS match, 139,220 um2 (396.6 x 351.0 um), and the planted layout fault
+caught by LVS. Its row, the largest distance of a VFVS step from 6.25 mV
+over the 63 steps of the extracted core, is given below.
 
-Rows marked open stand in `signoff/pending` with their reason, and so does
-every part of the specification that is not built yet: the model, the
-decoder's own bench and flow, the code-change bench and the drawn FVS core.
+| Row | Limit | tt ext | ss_cold ext | ff_hot ext |
+|---|---|---|---|---|
+| core_steps | at most 3.125 mV | 0.1719 | 0.2522 | 0.1674 |
+
+The typical run (`make`, tt, extracted core) puts the threshold within
+9.2 mV of its ideal value at seven codes: +9.2 mV at (1,7) high, +0.2 mV at
+(4,3) high, -7.3 mV at (8,5) high, -8.2 mV at (8,0) high, +4.7 mV at (1,7)
+low, -1.2 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
+against VBAT is `doc/vout_vbat_typical.png`. The datasheet is
+`doc/datasheet.rst`.
+
+Rows that miss stand in `signoff/pending` with their reason and best
+figure, and so do the parts that are not complete: the code-change
+settling at ss_cold (38 ms against the project's own 10 ms), the thr_60l
+crossing at ff, -40 C, and the 30-sample step record, which was stopped
+after eight samples.
 
 ## Tools
 
 The project needs `signoff`, the machine's sign-off command, besides ngspice,
-Yosys, Magic, KLayout, gdstk (from the Python package index) and the SKY130
-kit under `$PDK_ROOT`. Only a last line of
+Yosys, Icarus Verilog, OpenROAD with its flow scripts under `$FLOW_HOME`,
+OpenVAF, Magic, KLayout, gdstk (from the Python package index) and the
+SKY130 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 on the open list `signoff/pending`.
 
@@ -81,14 +108,23 @@ on the open list `signoff/pending`.
 `doc/fvs_core_layout.png` (generated by `layout/fvs_core.py` with KLayout).
 Recorded runs outside CI: `make gmin-default` repeats the step bench at
 ss_cold with ngspice's default GMIN (finding R2), `make steps-mismatch` runs
-30 mismatch samples of the step bench at ff_hot and -40 C, and
-`make crossings` runs the block benches at the crossing corners.
+30 mismatch samples of the step bench at ff_hot and -40 C
+(`doc/steps_mismatch.rst`), `make crossings` runs the block benches at the
+crossing corners (`doc/crossings.rst`), and `make yield` records the yield
+of 10,000 model samples (`doc/yield_record.txt`). `make model` compiles the
+Verilog-A model with OpenVAF, `make logic-bench` and `make flow` run the
+decoder's testbenches and its OpenROAD flow, `make schematic-run` repeats
+the detector's benches with every block as a schematic, and `make
+datasheet` writes the datasheet's table and figures (`tools/results_table.py`,
+`tools/datasheet_plots.py`, matplotlib needed) from a sign-off run.
 
 ## Layout of the repository
 
 - `blocks/` one subcircuit a block: bias, divider, fvs_core, comparator, outstage, chgdet (code-change pulse), and the top level chitre
 - `layout/` the gdstk script that draws the FVS core
-- `logic/` the decoder in SystemVerilog and its Yosys script
+- `logic/` the decoder in SystemVerilog, its Yosys script and its testbenches
+- `flow/` the decoder's OpenROAD flow configuration, constraints and checks
+- `model/` the Verilog-A model of the detector
 - `benches/` ngspice decks of the sign-off rows; `benches/blocks/` block benches used while designing
 - `tools/` gm/ID tables (`gmid.py`), the decoder netlister and the bench measurements (`measure.py`)
 - `doc/` sizing notes, the design review table, the design failures and the recorded runs
