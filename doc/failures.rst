@@ -151,4 +151,15 @@ Each failure met while designing, with its cause and fix.
 22. **NaN from the compiled model.** OpenVAF's tanh returned NaN for large
     arguments, so the model's operating point failed. Fix: the arguments
     are clipped.
+23. **The decoder flow stopped under make -j2.** In the CI run of commit
+    a431bd7 the stock flow, started from ``make -j2 test``, joined the
+    calling make's job server and stopped with no rule for its floorplan
+    constraints. Fix: flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL
+    before it calls the flow (``make -j2 flow`` then passed, 66 s).
+24. **The detect bench ran past its 30 minutes.** In the same CI run
+    ngspice had not finished the 256 operating points of detect at tt
+    after 30 minutes, because most of them need gmin stepping with the
+    self-cascode subtractors (16 points took 58 s alone, 27 s before).
+    Fix so far: the bench has 60 minutes, and CI takes about 54 minutes.
+    Splitting the bench is still open.
 

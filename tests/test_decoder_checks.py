@@ -29,20 +29,20 @@ def case(name):
 class LogicOutput(unittest.TestCase):
 
     def test_clean_run(self):
-        self.assertEqual(logic_bench.bench_result(case("decoder_checks_tb_decoder.log"), "checked", "failures"), 0)
-        self.assertEqual(logic_bench.bench_result(case("decoder_checks_tb_reset.log"), "trials", "unknown_outputs"), 0)
+        self.assertEqual(logic_bench.bench_result(case("decoder_checks_tb_decoder.txt"), "checked", "failures"), 0)
+        self.assertEqual(logic_bench.bench_result(case("decoder_checks_tb_reset.txt"), "trials", "unknown_outputs"), 0)
 
     def test_fault_counted(self):
-        text = case("decoder_checks_tb_decoder_fault.log")
+        text = case("decoder_checks_tb_decoder_fault.txt")
         self.assertEqual(logic_bench.bench_result(text, "checked", "failures"), 112)
 
     def test_short_run_fails(self):
-        text = case("decoder_checks_tb_decoder.log").replace("checked = 128", "checked = 127")
+        text = case("decoder_checks_tb_decoder.txt").replace("checked = 128", "checked = 127")
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.bench_result(text, "checked", "failures")
 
     def test_missing_figure_fails(self):
-        text = case("decoder_checks_tb_decoder.log").replace("failures = 0", "")
+        text = case("decoder_checks_tb_decoder.txt").replace("failures = 0", "")
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.bench_result(text, "checked", "failures")
         with self.assertRaises(logic_bench.BenchError):
@@ -50,12 +50,12 @@ class LogicOutput(unittest.TestCase):
 
     def test_garbled_figure_fails(self):
         for value in ("x", "-1", "0.5"):
-            text = case("decoder_checks_tb_decoder.log").replace("failures = 0", f"failures = {value}")
+            text = case("decoder_checks_tb_decoder.txt").replace("failures = 0", f"failures = {value}")
             with self.assertRaises(logic_bench.BenchError):
                 logic_bench.bench_result(text, "checked", "failures")
 
     def test_repeated_figure_fails(self):
-        text = case("decoder_checks_tb_decoder.log") + "failures = 0\n"
+        text = case("decoder_checks_tb_decoder.txt") + "failures = 0\n"
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.bench_result(text, "checked", "failures")
 

@@ -84,7 +84,7 @@ class CommandLine(unittest.TestCase):
         vfvs = measure.ideal_vfvs(code)
         vfvs[63] += 0.0025
         write_steps(os.path.join(self.folder, "steps.txt"), code, vfvs)
-        self.use_log("core_steps_converged.log")
+        self.use_log("core_steps_converged.txt")
 
     def use_log(self, name):
         shutil.copy(os.path.join(CASES, name), os.path.join(self.folder, "run.log"))
@@ -104,7 +104,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def test_transient_op_refused(self):
-        self.use_log("core_steps_transient_op.log")
+        self.use_log("core_steps_transient_op.txt")
         self.assertFails()
 
     def test_garbled_steps(self):

@@ -229,7 +229,7 @@ class Agreement(unittest.TestCase):
 
 class BenchPlumbing(unittest.TestCase):
     def test_transient_op_fails(self):
-        with open(case("model_transient_op.log")) as handle:
+        with open(case("model_transient_op.txt")) as handle:
             text = handle.read()
         with self.assertRaises(bench.BenchError):
             bench.check_log("core", text)
