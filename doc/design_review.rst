@@ -86,12 +86,12 @@ open list ``signoff/pending``.
      - VFVS reads high at the lowest coarse codes (DIBL of M1), so the coarse-boundary step shrinks
      - serious
      - M1 and M2 are self-cascodes, so the L = 2 um fingers that set the current see a nearly constant VDS and only a small share of the wide top's DIBL reaches VFVS. A follower that made M1's VDS constant was tried first and left 5.6 mV of spread (design failures, note 15). The fine MUX lost its PMOS, whose GIDL fed vsub (note 16)
-     - fvs_steps with the own row vfvs_error (at most 2 mV): 0.93 to 1.35 mV in the design runs at ss_cold and ff_hot, steps 5.98 to 6.35 mV; sweep at ss_cold 0 errors; ``make steps-mismatch`` records 30 samples at ff_hot, -40 C
+     - fvs_steps with the own row vfvs_error (at most 2 mV): 0.93 to 1.35 mV in the design runs at ss_cold and ff_hot (schematic), steps 5.98 to 6.35 mV; sweep at ss_cold 0 errors; ``make steps-mismatch`` records 30 samples at ff_hot, -40 C
    * - L2
      - vcas has no headroom at ss_cold and is kicked above VDD at code edges
      - serious
      - With the self-cascodes M1's drain level no longer sets VFVS, so vcas comes from two diodes at 5 nA and sits at 0.86 to 1.26 V over the corners and temperatures, 0.36 V or more below VDD at 1.62 V; a 0.8 pF MIM capacitor holds it at code edges
-     - core design runs at tt, ss and ff, -40 to 85 C; code_change
+     - core design runs at tt, ss and ff, -40 to 85 C (schematic); code_change
    * - L3
      - The default reltol gives false code-change transients
      - serious
@@ -106,7 +106,7 @@ open list ``signoff/pending``.
      - The reference is still settling when the hold releases at ss_cold
      - serious
      - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms. The bench found vfvs 0.17 V high after the ramp at ss_cold, mostly coupled in through the comparator's input gate. vfvs is now clamped to VSS while the output stage's timer reset is asserted, so it settles from below during the hold (design failures, note 13)
-     - ready: 4.03 ms at ss_cold in the design run
+     - ready: 4.03 ms at ss_cold in the design run (schematic) and in the CI run of d458e82 (extracted core)
    * - L6
      - A late VREF leaves vsub above its target after VREF arrives
      - minor
