@@ -4,10 +4,15 @@
 * I = s[2:0], J = s[5:3], RNG = s[6]; x even puts VBAT 2 steps below the
 * ideal threshold (VOUT must be low), x odd 2 steps above (VOUT high). At
 * 2 steps of overdrive (12.5 mV at the comparator input) the hysteresis is
-* not bistable, so each operating point has one solution.
+* not bistable, so each operating point has one solution, and the sweep
+* may be cut into pieces that run side by side: tools/detect_bench.py fills
+* in the marked fields, runs the pieces and joins their rows. Most
+* points need gmin stepping (several seconds each at gmin = 1e-15).
 
-.include $ROOT/benches/fixture.sp
-.include $ROOT/blocks/chitre.sp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/fixture.sp
+.include @ROOT@/blocks/chitre.sp
 
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
@@ -40,7 +45,7 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 set wr_vecnames
 set wr_singlescale
 save v(side) v(vout) v(vbat_source)
-dc vx 0 255 1
+dc vx @FIRST@ @LAST@ 1
 let expect = v(side)
 let vout = v(vout)
 let vbat = v(vbat_source)

@@ -21,6 +21,11 @@ vj1 code_j1 0 0
 vj2 code_j2 0 {vdd}
 vrng code_rng 0 {vdd}
 
+* The trapezoidal rule let the divider string run to tens of volts below
+* ground in one time step as the comparator switched (thr_60l at ff,
+* -40 C, 1.62 V, a crossing run); gear does not, as in the model bench.
+.option method=gear
+
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 

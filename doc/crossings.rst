@@ -113,7 +113,7 @@ specification's where one applies.
    * - detector, thr_60l
      - threshold at (6,0) low
      - 1798.6 mV
-     - no value
+     - 1798.8 mV (section 2)
      - 1798.8 mV
      - 1798.8 mV
      - 1780 to 1820 mV
@@ -132,19 +132,27 @@ specification's where one applies.
      - 1.18 mV
      - 2 mV (own row)
 
-2 The open case
----------------
+2 The mended case
+-----------------
 
-At ff_cold the up sweep of thr_60l gave no threshold. A run of the same
-deck with more nodes saved showed the divider string node above the tap
-fall from 0.45 V to -1.1 V in one time step, just as the comparator began
-to switch, and run away to -28 V while VBAT kept rising, so VOUT never
+In that run the up sweep of thr_60l at ff_cold gave no threshold. A run of
+the same deck with more nodes saved showed the divider string node above
+the tap fall from 0.45 V to -1.1 V in one time step, just as the comparator
+began to switch, and run away to -28 V while VBAT kept rising, so VOUT never
 rose. Nothing in the circuit can hold a string node below ground while
 VBAT is positive. The same deck run with ``method=gear``, with a 1 us
 maximum step or with ``trtol=1`` met the crossing (VOUT rose, the tap never
 fell below 0.378 V). The case is taken to be a false transient of the
-xhigh-poly model and stands in the open list, because the sign-off options
-were not changed.
+trapezoidal rule with the xhigh-poly model.
+
+Fix: the two threshold benches, thr_85h and thr_60l, now integrate with
+``method=gear``, as the model bench's detector ramps already did. Both
+benches were then run again at the four crossing corners, one
+``signoff sim`` of each on the schematic (the configuration of
+``make crossings``, on the circuits of commit abccf8e). They gave the same
+figures as the table above to the printed digit, and thr_60l at ff_cold gave
+1798.8 mV with 18.8 mV of hysteresis. The other rows of the table were not
+run again.
 
 The supply detector released at 1.55 V at ss_rlow, 70 mV below the lowest
 working supply. It is met, and it is the smallest margin of these runs.

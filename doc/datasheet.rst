@@ -182,9 +182,6 @@ run named in Section 4 (extracted core).
 8 What was not run
 ------------------
 
-* The thr_60l crossing at ff, -40 C and 1.62 V gave no value, because the
-  poly resistor model ran away in one time step; the same deck with the
-  gear method met it. The sign-off options were not changed.
 * Only the FVS core is drawn. The divider, comparator, output stage, bias,
   change detector and the decoder's placement in the macro are schematics
   with estimated wire loads; the decoder alone went through the OpenROAD

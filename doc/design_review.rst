@@ -125,8 +125,8 @@ open list ``signoff/pending``.
    * - X1
      - Crossings: ss at 85 C, ff at -40 C (both at 1.62 V), and passives against transistors
      - serious
-     - Every block bench meets its limits at the four crossing corners except thr_60l at ff, -40 C, which gave no value because of a false transient of the poly resistor model
-     - ``make crossings``, recorded in the crossing runs document; the open case stands in the open list
+     - Every block bench met its limits at the four crossing corners except thr_60l at ff, -40 C, which gave no value because of a false transient of the trapezoidal rule with the poly resistor model; the threshold benches now use the gear method, and thr_60l then met it (1798.8 mV, schematic)
+     - ``make crossings``, recorded in the crossing runs document with the mended case in its section 2
    * - X2
      - The fine complement selects wired from the coarse selects (a copy slip in the decoder)
      - minor

@@ -141,7 +141,10 @@ Each failure met while designing, with its cause and fix.
     (crossing run of thr_60l, schematic) the string node above the tap fell
     to -1.1 V in one time step as the comparator switched, and on to -28 V,
     so VOUT never rose. The same deck with the gear method, a 1 us step or
-    trtol = 1 did not show it. Not mended: the case stays open.
+    trtol = 1 did not show it. Fix: thr_85h and thr_60l integrate with the
+    gear method; thr_60l then gave 1798.8 mV at that crossing, and both
+    benches repeated the other crossing figures to the printed digit
+    (signoff sim runs, schematic).
 21. **False swing in a model-bench ramp.** At ss_cold, code (7,6) low, one
     detector ramp of the model bench showed vfvs and vtap swing for one
     time step as the comparator switched, read as chatter. Fix: the model
@@ -160,6 +163,11 @@ Each failure met while designing, with its cause and fix.
     ngspice had not finished the 256 operating points of detect at tt
     after 30 minutes, because most of them need gmin stepping with the
     self-cascode subtractors (16 points took 58 s alone, 27 s before).
-    Fix so far: the bench has 60 minutes, and CI takes about 54 minutes.
-    Splitting the bench is still open.
+    The bench first had 60 minutes, and CI took about 54 minutes. A sweep
+    in an order where neighbouring points differ by one step, a larger
+    itl2, true gmin stepping alone, source stepping and an rshunt of 1e12
+    to 1e15 Ohm each left every point to gmin stepping or made it slower
+    (12-point trial runs at tt, 6 s a point at best). Fix: each point has
+    one solution, so tools/detect_bench.py cuts the sweep into four pieces
+    of 64 points that run side by side and joins their rows in order.
 

@@ -616,10 +616,6 @@ def run_unpowered(directory, vdd, options):
     return unpowered(*load(directory, "unpowered.txt", ["time", "ivdd", "ivbat"]))
 
 
-def run_detect(directory, vdd, options):
-    return detect(*load(directory, "detect.txt", ["expect", "vout"]), vdd)
-
-
 def run_sweep(directory, vdd, options):
     figures = {}
     for setting, (ideal, step) in SWEEP_SETTINGS.items():
@@ -668,7 +664,6 @@ KINDS = {
     "release":   run_release,
     "currents":  run_currents,
     "unpowered": run_unpowered,
-    "detect":    run_detect,
     "sweep":     run_sweep,
     "settle":    run_settle,
     "core_steps": run_core_steps,

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# detect_bench.py    VOUT at all 128 settings, the DC sweep cut into pieces
+# ----------------------------------------------------------------------------
+# The detect deck sweeps 256 operating points, and most of them need gmin
+# stepping, about 30 minutes in one ngspice run. Each point has one solution
+# (2 steps of overdrive lie outside the hysteresis), so the sweep is cut into
+# PIECES runs of consecutive points, WORKERS of them at a time, and their rows
+# are joined in order before the count of measure.detect.
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+POINTS = 256
+PIECES = 4
+WORKERS = 4
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def pieces(points=POINTS, count=PIECES):
+    """First and last point of each piece, consecutive and covering 0..points-1."""
+    if count < 1 or count > points:
+        raise MeasureError(f"{count} pieces for {points} points")
+    edges = [round(k * points / count) for k in range(count + 1)]
+    return [(edges[k], edges[k + 1] - 1) for k in range(count)]
+
+
+def fill(text, values):
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    leftover = [line for line in text.splitlines() if re.search(r"@[A-Z]+@", line)]
+    if leftover:
+        raise MeasureError(f"unfilled field in '{leftover[0].strip()}'")
+    return text
+
+
+def check_log(name, text):
+    """Refuse a run with an error, or a point that fell back to a transient op."""
+    try:
+        measure.converged(text)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    for line in text.splitlines():
+        lower = line.lower()
+        if (lower.startswith("error") or "simulation(s) aborted" in lower
+                or "no data written" in lower):
+            raise MeasureError(f"{name}: {line.strip()}")
+
+
+def join(tables, points=POINTS):
+    """Expect and VOUT columns of the pieces in order, with their sweep index
+    checked to run 0, 1, ..., points-1 without a gap or a repeat."""
+    index, expect, vout = [], [], []
+    for path, table in tables:
+        scale = table[next(iter(table))]
+        index.extend(scale)
+        expect.extend(measure.column(table, "expect", path))
+        vout.extend(measure.column(table, "vout", path))
+    index = np.asarray(index, dtype=float)
+    if len(index) != points or np.any(np.abs(index - np.arange(points)) > 1e-6):
+        raise MeasureError(f"joined sweep index is not 0..{points - 1} in order")
+    return np.asarray(expect), np.asarray(vout)
+
+
+def run_piece(folder, template, values, first, last):
+    name = f"detect_{first:03d}_{last:03d}"
+    work = os.path.join(folder, name)
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(work, "detect.sp"), "w") as handle:
+        handle.write(fill(template, {**values, "FIRST": first, "LAST": last}))
+    result = subprocess.run(["ngspice", "-b", "detect.sp"], cwd=work,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(work, "detect.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
+    check_log(name, log)
+    path = os.path.join(work, "detect.txt")
+    return path, measure.read_table(path)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="VOUT at all 128 settings")
+    parser.parse_args(argv)
+    root = os.getcwd()
+    try:
+        folder = environment("SIGNOFF_DIR")
+        vdd = float(environment("SIGNOFF_VDD"))
+        values = {"HEADER": environment("SIGNOFF_HEADER"),
+                  "NETLIST": environment("SIGNOFF_NETLIST"), "ROOT": root}
+        with open(os.path.join(root, "benches", "detect.sp")) as handle:
+            template = handle.read()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = [pool.submit(run_piece, folder, template, values, first, last)
+                       for first, last in pieces()]
+            tables = [future.result() for future in futures]
+        figures = measure.detect(*join(tables), vdd)
+    except (MeasureError, OSError) as error:
+        print(f"detect: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

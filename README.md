@@ -84,9 +84,9 @@ against VBAT is `doc/vout_vbat_typical.png`. The datasheet is
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete: the code-change
-settling at ss_cold (38 ms against the project's own 10 ms), the thr_60l
-crossing at ff, -40 C, and the 30-sample step record, which was stopped
-after eight samples.
+settling at ss_cold (38 ms against the project's own 10 ms, marked out of
+reach after three recorded attempts) and the 30-sample step record, which
+was stopped after eight samples.
 
 ## Tools
 
