@@ -170,4 +170,21 @@ Each failure met while designing, with its cause and fix.
     (12-point trial runs at tt, 6 s a point at best). Fix: each point has
     one solution, so tools/detect_bench.py cuts the sweep into four pieces
     of 64 points that run side by side and joins their rows in order.
+    Still open: CI's aim of 30 minutes. A timing run of ``make -j2 test``
+    on a clone of commit 9e15a19 (8 cores, both sign-off runs side by side)
+    took 52.5 minutes: the detect pieces took 19 minutes from minute 25,
+    but the last runs (start-up faults, slow ramp) ended at minute 49 and
+    the planted faults took 3.4 minutes more, so the machine's throughput,
+    not one long run, sets the time. Most of it goes to the 21 sweeps of
+    64 codes (fvs_steps, core_steps and the model bench's core sweep), in
+    which every code change needs gmin stepping. Trial runs of core_steps
+    at tt (4 codes each) found no setting that avoids it: gmin of 1e-13
+    and 1e-14, reltol of 1e-3, a larger vntol or abstol, gminfactor 3 or
+    100, noopiter and the KLU solver (which fell back to a transient op
+    on the whole detector) all still stepped at every code. Select lines
+    ramped over 2 or 4 sub-steps between codes still stepped at most
+    codes; over 20 sub-steps one code change went through without
+    stepping, but took longer than stepping does. The same code repeated
+    converged at once, so it is the move of the picoampere subtractor
+    nodes between codes, not a tolerance, that Newton cannot follow.
 

@@ -4,6 +4,8 @@
 
 import importlib.util
 import os
+import subprocess
+import sys
 import unittest
 
 from tests.support import CASES, ROOT, measure
@@ -60,22 +62,15 @@ class Join(unittest.TestCase):
                          {"errors": 1, "checked": 8})
 
 
-class Log(unittest.TestCase):
+class Main(unittest.TestCase):
 
-    def test_transient_op_fails(self):
-        with self.assertRaises(detect_bench.MeasureError):
-            detect_bench.check_log("piece", "Note: Transient op started\n")
-
-    def test_error_fails(self):
-        with self.assertRaises(detect_bench.MeasureError):
-            detect_bench.check_log("piece", "Error: no such vector vout\n")
-
-    def test_clean_log(self):
-        detect_bench.check_log("piece", "Note: True gmin stepping completed\n")
-
-    def test_unfilled_field_fails(self):
-        with self.assertRaises(detect_bench.MeasureError):
-            detect_bench.fill(".include @HEADER@\n.include @NETLIST@\n", {"HEADER": "h.spice"})
+    def test_without_environment_exits_non_zero(self):
+        environment = {key: value for key, value in os.environ.items()
+                       if not key.startswith("SIGNOFF_")}
+        result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=environment,
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("errors", result.stdout)
 
 
 if __name__ == "__main__":

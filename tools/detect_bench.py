@@ -11,26 +11,19 @@
 import argparse
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice_run import RunError  # noqa: E402
 
 POINTS = 256
 PIECES = 4
 WORKERS = 4
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 
 def pieces(points=POINTS, count=PIECES):
@@ -39,28 +32,6 @@ def pieces(points=POINTS, count=PIECES):
         raise MeasureError(f"{count} pieces for {points} points")
     edges = [round(k * points / count) for k in range(count + 1)]
     return [(edges[k], edges[k + 1] - 1) for k in range(count)]
-
-
-def fill(text, values):
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    leftover = [line for line in text.splitlines() if re.search(r"@[A-Z]+@", line)]
-    if leftover:
-        raise MeasureError(f"unfilled field in '{leftover[0].strip()}'")
-    return text
-
-
-def check_log(name, text):
-    """Refuse a run with an error, or a point that fell back to a transient op."""
-    try:
-        measure.converged(text)
-    except MeasureError as error:
-        raise MeasureError(f"{name}: {error}") from None
-    for line in text.splitlines():
-        lower = line.lower()
-        if (lower.startswith("error") or "simulation(s) aborted" in lower
-                or "no data written" in lower):
-            raise MeasureError(f"{name}: {line.strip()}")
 
 
 def join(tables, points=POINTS):
@@ -80,29 +51,10 @@ def join(tables, points=POINTS):
 
 def run_piece(folder, template, values, first, last):
     name = f"detect_{first:03d}_{last:03d}"
-    work = os.path.join(folder, name)
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(work, "detect.sp"), "w") as handle:
-        handle.write(fill(template, {**values, "FIRST": first, "LAST": last}))
-    result = subprocess.run(["ngspice", "-b", "detect.sp"], cwd=work,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, "detect.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(name, log)
+    text = spice_run.fill(template, {**values, "FIRST": first, "LAST": last}, where=name)
+    work = spice_run.run_deck(folder, name, text)
     path = os.path.join(work, "detect.txt")
     return path, measure.read_table(path)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main(argv=None):
@@ -110,10 +62,7 @@ def main(argv=None):
     parser.parse_args(argv)
     root = os.getcwd()
     try:
-        folder = environment("SIGNOFF_DIR")
-        vdd = float(environment("SIGNOFF_VDD"))
-        values = {"HEADER": environment("SIGNOFF_HEADER"),
-                  "NETLIST": environment("SIGNOFF_NETLIST"), "ROOT": root}
+        folder, vdd, values = spice_run.bench_fields(root)
         with open(os.path.join(root, "benches", "detect.sp")) as handle:
             template = handle.read()
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -121,7 +70,7 @@ def main(argv=None):
                        for first, last in pieces()]
             tables = [future.result() for future in futures]
         figures = measure.detect(*join(tables), vdd)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, RunError, OSError) as error:
         print(f"detect: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -14,14 +14,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit  # noqa: E402
+import spice_run  # noqa: E402
 from model_fit import FitError  # noqa: E402
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+from spice_run import check_log, run_deck  # noqa: E402
 
 # ramps at VBAT: rate in V/s, half window beyond the ideal threshold in V
 RATE = 40.0
@@ -36,8 +31,7 @@ COMPARATOR_LEVELS = [model_fit.code_value(i, j) * model_fit.VREF for i, j in mod
 WORKERS = 3
 
 
-class BenchError(Exception):
-    pass
+BenchError = spice_run.RunError
 
 
 # ============================================================================
@@ -45,43 +39,7 @@ class BenchError(Exception):
 # ============================================================================
 
 def fill(template, values):
-    with open(template) as handle:
-        text = handle.read()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("$", ""):
-        leftover = [line for line in text.splitlines() if "@" in line]
-        raise BenchError(f"{template}: unfilled field in '{leftover[0].strip()}'")
-    return text
-
-
-def check_log(name, text):
-    """Refuse a run with an error or an operating point that fell back to a transient op."""
-    if "Transient op started" in text:
-        raise BenchError(f"{name}: an operating point fell back to a transient op")
-    for line in text.splitlines():
-        lower = line.lower()
-        if (lower.startswith("error") or "simulation(s) aborted" in lower
-                or "timestep too small" in lower or "unknown model type" in lower):
-            raise BenchError(f"{name}: {line.strip()}")
-
-
-def run_deck(folder, name, text):
-    work = os.path.join(folder, name)
-    os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
-    with open(os.path.join(work, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(work, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(name, log)
-    return work
+    return spice_run.fill_file(template, values)
 
 
 def read_columns(path, count):
@@ -263,23 +221,14 @@ def compile_model(root, folder):
 # Main
 # ============================================================================
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model fit and agreement at one corner")
     parser.parse_args(argv)
     root = os.getcwd()
     try:
-        folder = environment("SIGNOFF_DIR")
-        vdd = float(environment("SIGNOFF_VDD"))
+        folder, vdd, fields = spice_run.bench_fields(root)
         context = {"folder": folder, "vdd": vdd, "benches": os.path.join(root, "benches"),
-                   "fields": {"HEADER": environment("SIGNOFF_HEADER"),
-                              "NETLIST": environment("SIGNOFF_NETLIST"), "ROOT": root}}
+                   "fields": fields}
         osdi = compile_model(root, folder)
 
         # The ramps are centred on the threshold that the divider and
