@@ -77,11 +77,15 @@ below. A change of RNG is not blanked.
 The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
-resistors and capacitors low). The ext columns come from the CI run of
-``signoff run signoff/chitre.toml`` on commit d458e82, with the FVS core
-extracted from its layout and the other blocks as schematics. The sch
-columns come from ``make schematic-run`` (every block as a schematic) on
-the same circuits, which leaves out the model, logic and flow benches. A
+resistors and capacitors low). The ext columns come from the fresh-clone
+CI run of commit 4db6e15 (``signoff run signoff/chitre.toml``), with the
+FVS core extracted from its layout and the other blocks as schematics. The
+sch columns come from ``make schematic-run`` (every block as a schematic)
+on the circuits of commit d458e82, which are unchanged since; its threshold
+benches then used the trapezoidal rule, where they now use gear. That run
+leaves out the model, logic and flow benches. signoff keeps no value of
+code_change_settle in the CI run, because its ss_cold window gave none; the
+bench printed 2.69 ms at tt and 2.56 ms at ff_hot in the same run. A
 row with several temperatures shows its worst value, and a reported row
 shows its range. Rows at the typical corner alone show no value elsewhere.
 Figures of the model_agreement row compare the Verilog-A model with the
@@ -98,7 +102,9 @@ value from below. The ready row gives the time from the end of a 100 us
 VDD ramp until VOUT is valid with VBAT one step above the threshold. The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
-fvs_steps value of the same code, corner and temperature, in the same run.
+fvs_steps value of the same code, corner and temperature, in the CI run of
+commit d458e82 (extracted core); the start-up bench and the circuits have
+not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +149,7 @@ output stage sees it. A VDD dip below the release level re-arms the hold.
 
 ``make yield`` draws 10,000 samples of the model from block mismatch runs
 at the typical corner (VFVS, divider ratio and comparator offset). Its
-record, doc/yield_record.txt, gives 100.00 % of the samples within
+record, the yield record text beside this datasheet, gives 100.00 % of the samples within
 4.219 V +- 110 mV at code (8,5) high, with a mean of 4217.4 mV and a sigma
 of 9.50 mV (seed 20261222). The transistor mismatch row of the sign-off
 run (30 samples of the whole detector) gives a sigma of 8.54 mV.
@@ -187,9 +193,10 @@ run named in Section 4 (extracted core).
   with estimated wire loads; the decoder alone went through the OpenROAD
   flow.
 * Noise was not simulated. ngspice devices are silent in transient.
-* The 30-sample step run at ff_hot and -40 C (``make steps-mismatch``)
-  was stopped after eight samples, whose steps lie between 5.53 and
-  7.03 mV (doc/steps_mismatch.rst).
+* Of the 30-sample step run at ff_hot and -40 C (``make steps-mismatch``,
+  schematic), sample 24 gave no figures: an ngspice error in the poly
+  resistor model's expression voided it. The other 29 samples have steps
+  between 5.12 and 7.61 mV (step mismatch record, section 1).
 * Supply steps and dips (design review L8) were seen in design runs only:
   a 360 mV step in 1 us moved VFVS by about 38 mV at tt and VOUT by at
   most 5 mV, and a dip below the release level re-arms the hold.

@@ -86,7 +86,7 @@ open list ``signoff/pending``.
      - VFVS reads high at the lowest coarse codes (DIBL of M1), so the coarse-boundary step shrinks
      - serious
      - M1 and M2 are self-cascodes, so the L = 2 um fingers that set the current see a nearly constant VDS and only a small share of the wide top's DIBL reaches VFVS. A follower that made M1's VDS constant was tried first and left 5.6 mV of spread (design failures, note 15). The fine MUX lost its PMOS, whose GIDL fed vsub (note 16)
-     - fvs_steps with the own row vfvs_error (at most 2 mV): 0.93 to 1.35 mV in the design runs at ss_cold and ff_hot (schematic), steps 5.98 to 6.35 mV; sweep at ss_cold 0 errors; ``make steps-mismatch`` records 30 samples at ff_hot, -40 C
+     - fvs_steps with the own row vfvs_error (at most 2 mV): 0.93 to 1.35 mV in the design runs at ss_cold and ff_hot (schematic), steps 5.98 to 6.35 mV; sweep at ss_cold 0 errors; ``make steps-mismatch`` ran 30 samples at ff_hot, -40 C (schematic): 29 gave steps of 5.12 to 7.61 mV, and sample 24 was voided by an ngspice error in the poly resistor model (step mismatch record)
    * - L2
      - vcas has no headroom at ss_cold and is kicked above VDD at code edges
      - serious

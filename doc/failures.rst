@@ -188,3 +188,14 @@ Each failure met while designing, with its cause and fix.
     converged at once, so it is the move of the picoampere subtractor
     nodes between codes, not a tolerance, that Newton cannot follow.
 
+25. **A step mismatch sample voided by the resistor model.** In the
+    30-sample run of ``make steps-mismatch`` (ff_hot, -40 C, schematic),
+    sample 24 ran all 64 codes, but ngspice printed an error during one
+    code's gmin stepping: the voltage-coefficient expression of a string
+    unit's xhigh-poly model overflowed (1.99561e+162 squared), after
+    warnings of a singular matrix at string nodes. An ngspice error voids
+    the run, so the sample has no figures. Not mended: the record lists
+    it, and the other 29 samples meet the step limits. The warnings point
+    at the string's behavioural resistors as the part that Newton loses
+    between codes, which is where a faster DC method (note 24) would look
+    first.

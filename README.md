@@ -21,25 +21,31 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners. The ext columns come from the fresh-clone CI run of `signoff run
-signoff/chitre.toml` on commit d458e82, with the FVS core extracted from
-its layout (capacitance only) and the other blocks as schematics. The sch
-columns come from `make schematic-run` (every block as a schematic) on the
-same circuits, which leaves out the model, logic and flow benches. A row
-with several temperatures shows its worst value, a reported row its range,
-and a row held at the typical corner shows no value elsewhere. The table
-is written by `tools/results_table.py` (`make datasheet`).
+corners. The ext columns come from the fresh-clone CI run (`.ci/run`) of
+commit 4db6e15, in which `signoff run signoff/chitre.toml` simulated the FVS
+core extracted from its layout (capacitance only) and the other blocks as
+schematics. The sch columns come from `make schematic-run` (every block as a
+schematic) on the circuits of commit d458e82, carried over from the table of
+that run: the circuits have not changed since, but the threshold benches
+then used the trapezoidal rule, where they now use gear (ext moved by at
+most 0.23 mV on those rows). The schematic run leaves out the model, logic
+and flow benches. A row with several temperatures shows its worst value, a
+reported row its range, and a row held at the typical corner shows no value
+elsewhere. signoff keeps no value of code_change_settle in the CI run,
+because its ss_cold window gave none; the bench printed 2.69 ms at tt and
+2.56 ms at ff_hot in the same run. The table is written by
+`tools/results_table.py` (`make datasheet`).
 
 | Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
 |---|---|---|---|---|---|---|---|
 | step_min | at least 3.125 mV | 6.093 | 6.078 | 6.093 | 6.070 | 6.091 | 6.082 |
 | step_max | at most 9.375 mV | 6.336 | 6.396 | 6.353 | 6.505 | 6.317 | 6.328 |
 | threshold_high | 4184 to 4254 mV | 4211.4 | 4211.4 | 4212.2 | 4212.2 | 4210.4 | 4209.6 |
-| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.8 | 1799.0 | 1798.9 | 1798.6 | 1797.8 |
+| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.8 | 1799.0 | 1799.0 | 1798.6 | 1797.8 |
 | mismatch | at most 25 mV | 10.60 | 8.541 | no value | no value | no value | no value |
 | mismatch_stretch | at most 14 mV (stretch) | 10.60 | 8.541 | no value | no value | no value | no value |
 | hysteresis_high | reported | 33.20 | 33.20 | 34.00 | 34.00 | 34.40 | 34.40 |
-| hysteresis_low | reported | 19.60 | 19.60 | 20.80 | 20.51 | 20.00 | 20.00 |
+| hysteresis_low | reported | 19.60 | 19.60 | 20.80 | 20.74 | 20.00 | 20.00 |
 | delay_rise_high | at most 200 us | 105.3 | 105.3 | 116.0 | 116.0 | 95.52 | 95.68 |
 | delay_fall_high | at most 200 us | 97.01 | 96.57 | 110.0 | 108.9 | 85.07 | 84.94 |
 | delay_rise_low | at most 200 us | 96.50 | 96.46 | 107.2 | 107.5 | 86.88 | 86.75 |
@@ -63,7 +69,7 @@ is written by `tools/results_table.py` (`make datasheet`).
 | startup_no_ibias | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
 | startup_slow | at most 0.2 V | 0.0010 | 0.0010 | 0.0053 | 0.0053 | 0.0011 | 0.0011 |
 | release_level | reported | 1.409 | 1.409 | 1.555 | 1.555 | 1.287 | 1.287 |
-| unpowered_vdd | reported | 0.0000 | 0.0000 | 0.0000 | -0.0000 | -0.0000 | -0.0000 |
+| unpowered_vdd | reported | 0 | 0.0000 | 0 | -0.0000 | 0 | -0.0000 |
 
 The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
 passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
@@ -84,9 +90,10 @@ against VBAT is `doc/vout_vbat_typical.png`. The datasheet is
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete: the code-change
-settling at ss_cold (38 ms against the project's own 10 ms, marked out of
-reach after three recorded attempts) and the 30-sample step record, which
-was stopped after eight samples.
+settling at ss_cold (38 ms against the project's own 10 ms, three attempts
+recorded) and the 30-sample step record, whose sample 24 was voided by an
+ngspice error in the poly resistor model (the other 29 samples meet the
+step limits, smallest step 5.12 mV, schematic).
 
 ## Tools
 
