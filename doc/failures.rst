@@ -185,8 +185,8 @@ Each failure met while designing, with its cause and fix.
     ramped over 2 or 4 sub-steps between codes still stepped at most
     codes; over 20 sub-steps one code change went through without
     stepping, but took longer than stepping does. The same code repeated
-    converged at once, so it is the move of the picoampere subtractor
-    nodes between codes, not a tolerance, that Newton cannot follow.
+    converged at once, so a change of code, not a tolerance, is what
+    Newton cannot follow from the last point.
 
 25. **A step mismatch sample voided by the resistor model.** In the
     30-sample run of ``make steps-mismatch`` (ff_hot, -40 C, schematic),
@@ -195,7 +195,8 @@ Each failure met while designing, with its cause and fix.
     unit's xhigh-poly model overflowed (1.99561e+162 squared), after
     warnings of a singular matrix at string nodes. An ngspice error voids
     the run, so the sample has no figures. Not mended: the record lists
-    it, and the other 29 samples meet the step limits. The warnings point
-    at the string's behavioural resistors as the part that Newton loses
-    between codes, which is where a faster DC method (note 24) would look
-    first.
+    it, and the other 29 samples meet the step limits. A trial run of
+    core_steps at tt with plain linear resistors in place of the kit's
+    string units (6 codes, a trial only) still stepped at 5 of the 6
+    codes, in half the time: the model's expressions cost time, but they
+    are not why each code change needs gmin stepping (note 24).
