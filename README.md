@@ -85,8 +85,8 @@ The typical run (`make`, tt, extracted core) puts the threshold within
 9.2 mV of its ideal value at seven codes: +9.2 mV at (1,7) high, +0.2 mV at
 (4,3) high, -7.3 mV at (8,5) high, -8.2 mV at (8,0) high, +4.7 mV at (1,7)
 low, -1.2 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
-against VBAT is `doc/vout_vbat_typical.png`. The datasheet is
-`doc/datasheet.rst`.
+against VBAT is `doc/vout_vbat_typical.png`. The datasheet, in `doc/`, gives
+the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete: the code-change
@@ -116,9 +116,9 @@ on the open list `signoff/pending`.
 Recorded runs outside CI: `make gmin-default` repeats the step bench at
 ss_cold with ngspice's default GMIN (finding R2), `make steps-mismatch` runs
 30 mismatch samples of the step bench at ff_hot and -40 C
-(`doc/steps_mismatch.rst`), `make crossings` runs the block benches at the
-crossing corners (`doc/crossings.rst`), and `make yield` records the yield
-of 10,000 model samples (`doc/yield_record.txt`). `make model` compiles the
+(the step mismatch record), `make crossings` runs the block benches at the
+crossing corners (the crossing runs), and `make yield` records the yield
+of 10,000 model samples (the yield record). `make model` compiles the
 Verilog-A model with OpenVAF, `make logic-bench` and `make flow` run the
 decoder's testbenches and its OpenROAD flow, `make schematic-run` repeats
 the detector's benches with every block as a schematic, and `make
