@@ -170,9 +170,12 @@ Each failure met while designing, with its cause and fix.
     (12-point trial runs at tt, 6 s a point at best). Fix: each point has
     one solution, so tools/detect_bench.py cuts the sweep into four pieces
     of 64 points that run side by side and joins their rows in order.
-    Still open: CI's aim of 30 minutes. A timing run of ``make -j2 test``
-    on a clone of commit 9e15a19 (8 cores, both sign-off runs side by side)
-    took 52.5 minutes: the detect pieces took 19 minutes from minute 25,
+    Still open: CI's aim of 30 minutes. The fresh-clone ``.ci/run`` of
+    commit 9584e15 took 31.0 minutes (28.2 of them the detector's rows,
+    2.6 its planted faults), with no other work on the machine. A timing
+    run of ``make -j2 test`` on a clone of commit 9e15a19 (8 cores, both
+    sign-off runs side by side, a few trial runs beside it) took 52.5
+    minutes: the detect pieces took 19 minutes from minute 25,
     but the last runs (start-up faults, slow ramp) ended at minute 49 and
     the planted faults took 3.4 minutes more, so the machine's throughput,
     not one long run, sets the time. Most of it goes to the 21 sweeps of
