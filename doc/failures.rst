@@ -167,7 +167,7 @@ Each failure met while designing, with its cause and fix.
     in an order where neighbouring points differ by one step, a larger
     itl2, true gmin stepping alone, source stepping and an rshunt of 1e12
     to 1e15 Ohm each left every point to gmin stepping or made it slower
-    (12-point trial runs at tt, 6 s a point at best). Fix: each point has
+    (12-point trial runs at tt with the extracted core, 6 s a point at best). Fix: each point has
     one solution, so tools/detect_bench.py cuts the sweep into four pieces
     of 64 points that run side by side and joins their rows in order.
     Still open: CI's aim of 30 minutes. The fresh-clone ``.ci/run`` of
@@ -181,7 +181,7 @@ Each failure met while designing, with its cause and fix.
     not one long run, sets the time. Most of it goes to the 21 sweeps of
     64 codes (fvs_steps, core_steps and the model bench's core sweep), in
     which every code change needs gmin stepping. Trial runs of core_steps
-    at tt (4 codes each) found no setting that avoids it: gmin of 1e-13
+    at tt on the extracted core (4 codes each) found no setting that avoids it: gmin of 1e-13
     and 1e-14, reltol of 1e-3, a larger vntol or abstol, gminfactor 3 or
     100, noopiter and the KLU solver (which fell back to a transient op
     on the whole detector) all still stepped at every code. Select lines
@@ -199,7 +199,16 @@ Each failure met while designing, with its cause and fix.
     warnings of a singular matrix at string nodes. An ngspice error voids
     the run, so the sample has no figures. Not mended: the record lists
     it, and the other 29 samples meet the step limits. A trial run of
-    core_steps at tt with plain linear resistors in place of the kit's
+    core_steps at tt (extracted core) with plain linear resistors in place of the kit's
     string units (6 codes, a trial only) still stepped at 5 of the 6
     codes, in half the time: the model's expressions cost time, but they
     are not why each code change needs gmin stepping (note 24).
+26. **Two checks that could not judge.** The code-change settling row was
+    first given an out_of_reach list of three attempts written as text;
+    signoff takes each entry as the path of a record file, and the CI run
+    of the detector reported the row as an error. Fix: the list was taken
+    out, and the row stays open with its three attempts in note 17. The
+    step mismatch target counted lines ``step_min_mv=`` in signoff's log,
+    which prints the nominal run alone and a summary of the samples, so it
+    could never have passed. Fix: the target now writes a record line for
+    each run and counts the samples with figures in it.

@@ -11,6 +11,11 @@ import numpy as np
 
 from tests.support import CASES, measure, printed_figures, run_measure
 
+# a case keeps ngspice's output under a name that is not a log; the
+# measurement reads it as run.log in a run folder
+SIMULATOR_OUTPUT = "ngspice_output.txt"
+RUN_LOG = "run.log"
+
 VDD = 1.8
 FINALS = ("--final", "dc_80h.txt", "--final", "dc_17h.txt")
 
@@ -141,7 +146,7 @@ class Settle(unittest.TestCase):
 class CommandLine(unittest.TestCase):
 
     def run_case(self, name, *arguments):
-        return run_measure(os.path.join(CASES, name), "settle", *arguments, vdd=str(VDD))
+        return run_measure(self.copy_of(name), "settle", *arguments, vdd=str(VDD))
 
     def failed(self, result):
         self.assertNotEqual(result.returncode, 0)
@@ -151,7 +156,9 @@ class CommandLine(unittest.TestCase):
         folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, folder)
         for filename in os.listdir(os.path.join(CASES, name)):
-            shutil.copy(os.path.join(CASES, name, filename), folder)
+            # the simulator output of a case takes the name a run folder gives it
+            target = RUN_LOG if filename == SIMULATOR_OUTPUT else filename
+            shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
         return folder
 
     def test_known_answer(self):

@@ -26,6 +26,9 @@ def load(name):
 
 fit = load("model_fit")
 bench = load("model_bench")
+
+# sample outputs as signoff prints them, under a name that is not a log
+PRINTED = "printed.txt"
 yield_tool = load("model_yield")
 
 
@@ -262,17 +265,17 @@ class BenchPlumbing(unittest.TestCase):
 
 class YieldRecord(unittest.TestCase):
     def test_known_samples(self):
-        samples = yield_tool.read_samples(case("model_spread"), 4)
+        samples = yield_tool.read_samples(case("model_spread"), 4, output=PRINTED)
         self.assertEqual(list(samples["spread_offset_mv"]), [0.1, -0.3, 0.2, 0.0])
         self.assertAlmostEqual(samples["spread_ratio_ppm"][2], 84.5)
 
     def test_wrong_count_fails(self):
         with self.assertRaises(yield_tool.YieldError):
-            yield_tool.read_samples(case("model_spread"), 30)
+            yield_tool.read_samples(case("model_spread"), 30, output=PRINTED)
 
     def test_incomplete_sample_fails(self):
         with self.assertRaises(yield_tool.YieldError):
-            yield_tool.read_samples(case("model_spread_garbled"), 4)
+            yield_tool.read_samples(case("model_spread_garbled"), 4, output=PRINTED)
 
     def test_text_value_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -285,7 +288,7 @@ class YieldRecord(unittest.TestCase):
 
     def test_missing_log_fails(self):
         with self.assertRaises(yield_tool.YieldError):
-            yield_tool.read_samples(case("model_spread_absent"), 4)
+            yield_tool.read_samples(case("model_spread_absent"), 4, output=PRINTED)
 
     def test_share_within_window(self):
         thresholds = [4.219, 4.110, 4.328, 4.100, 4.340, 4.250]

@@ -92,9 +92,10 @@ def run_spread():
 # Samples from the sign-off run folders
 # ============================================================================
 
-def read_samples(folder, expected):
-    """The spread figures of every sample folder (FOLDER/*/command.log)."""
-    paths = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
+def read_samples(folder, expected, output="command.log"):
+    """The spread figures of every sample folder (FOLDER/*/OUTPUT), OUTPUT
+    being the command's printed output that signoff keeps in each run."""
+    paths = sorted(glob.glob(os.path.join(folder, "*", output)))
     if len(paths) != expected:
         raise YieldError(f"{folder}: {len(paths)} sample logs, expected {expected}")
     samples = []
