@@ -8,6 +8,7 @@ PYTHON ?= python3
 
 all: logic typical
 
+include mk/deps.mk
 include mk/logic.mk
 include mk/gmid.mk
 include mk/records.mk
@@ -25,7 +26,7 @@ include mk/layout.mk
 # sign-off run of signoff/chitre.toml does not repeat it at every corner.
 TYPICAL_RUN := build/signoff/typical.sim.typical/spec/typical/tt
 
-typical: logic layout
+typical: python-packages logic layout
 	mkdir -p build
 	printf '%s\n' 'include = "signoff/chitre.toml"' '[[bench]]' 'name = "typical"' \
 	    'deck = "benches/typical.sp"' 'post = "python3 tools/typical.py"' > build/typical.toml

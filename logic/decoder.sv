@@ -26,7 +26,7 @@ module decoder (
         self[J] = 1'b1;
     end
 
-    // complements for transmission-gate PMOS
+    // coarse PMOS gates and subtractor power-gate enables
     assign selcb = ~selc;
     assign selfb = ~self;
 

@@ -11,7 +11,7 @@ LAYOUT_PNG   := doc/fvs_core_layout.png
 layout: $(LAYOUT_GDS)
 
 # Magic draws the kit devices into $(LAYOUT_BUILD), the script places and wires them.
-$(LAYOUT_GDS): layout/fvs_core.py
+$(LAYOUT_GDS): layout/fvs_core.py | python-packages
 	python3 layout/fvs_core.py --build $(LAYOUT_BUILD) -o $@
 
 layout-picture: layout

@@ -25,7 +25,7 @@ $(MODEL_OSDI): model/chitre.va
 # the typical corner give the spreads that the model samples are drawn from.
 # A failed run still writes the record, and the target then fails.
 
-yield: model logic layout
+yield: python-packages model logic layout
 	mkdir -p $(MODEL_BUILD)
 	printf '%s\n' 'include = "signoff/chitre.toml"' '[[bench]]' 'name = "model_spread"' \
 	    'command = "python3 tools/model_yield.py spread"' 'cell = [$(YIELD_CELLS)]' > $(SPREAD_TOML)
