@@ -125,8 +125,19 @@ Each failure met while designing, with its cause and fix.
     (1,0) at ss_cold. The last millivolts still follow the 11 ms time
     constant. Because the capacitance grows as W x L and the current as
     W/L, only a shorter channel shortens it, and an L = 1 um lvt pair gave
-    less current (3.91 GOhm) and 13.0 ms in the same core run. The row
-    stays open at ss_cold with 38.1 ms.
+    less current (3.91 GOhm) and 13.0 ms in the same core run.
+    Attempts 4 and 5 shrank the self-cascode top, whose gate-to-body
+    capacitance of 1.41 pF sits on vsub beside the 1.39 pF of the bottom.
+    Attempt 4 kept the top's W/L ratio of 16 to the bottom at L = 0.35 um
+    (431 um2 in place of 880 um2): 32.5 ms at ss_cold, but the top's own
+    DIBL then reaches the current and vfvs_error rose to 2.58 mV at
+    -40 C (limit 2 mV). Attempt 5 halved the ratio as well (216 um2):
+    32.1 ms. Both are schematic runs of the code_change bench at ss_cold
+    and are not built. The bottom pair, the M2 top's drain and the p-well
+    keep about 3 pF on vsub behind 2.5 GOhm, and the fine tap voltage that
+    sets the 10 pA cannot rise, because the coarse taps already reach VREF.
+    The row stays open at ss_cold with 38.1 ms and carries the records of
+    attempts 3 to 5 as out of reach.
 18. **LVS counted too many device groups in the core.** Each M2 half had its
     own n2 node, so netgen saw 48 groups against 40. Fix: one n2 strap runs
     across the slice in the lower row.
