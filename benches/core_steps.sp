@@ -17,8 +17,11 @@ xbias ibias vdd 0 vbn vbp vcas bias
 vx x 0 1
 
 * code decode
+* Every floor() has half a step of margin. Under gmin stepping these nodes
+* sit about 1e-14 V off their integers, and a floor() of an exact integer
+* flipped a bit, so stepping converged at a wrong code and failed.
 bn n 0 v = floor(v(x) + 0.5)
-bcoarse coarse 0 v = floor((v(n) - 1)/8)
+bcoarse coarse 0 v = floor((v(n) - 0.5)/8)
 bfine fine 0 v = 7 - (v(n) - 1 - 8*v(coarse))
 
 * select lines through the decoder's source impedance
@@ -99,6 +102,10 @@ xdut vref 0 vdd vcas selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7
 + self0 self1 self2 self3 self4 self5 self6 self7
 + selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7 vfvs fvs_core
 cload vfvs 0 100f
+
+* Newton from the previous point does not converge at a new code, so each
+* point goes straight to gmin stepping, in steps of 100.
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames

@@ -22,24 +22,31 @@ ribias ibias 0 1g
 vx x 0 0
 
 * setting decode
-bs s 0 v = floor(v(x)/2)
-bside side 0 v = v(x) - 2*floor(v(x)/2)
-bi0 code_i0 0 v = {vdd}*(floor(v(s)/1)  - 2*floor(v(s)/2))
-bi1 code_i1 0 v = {vdd}*(floor(v(s)/2)  - 2*floor(v(s)/4))
-bi2 code_i2 0 v = {vdd}*(floor(v(s)/4)  - 2*floor(v(s)/8))
-bj0 code_j0 0 v = {vdd}*(floor(v(s)/8)  - 2*floor(v(s)/16))
-bj1 code_j1 0 v = {vdd}*(floor(v(s)/16) - 2*floor(v(s)/32))
-bj2 code_j2 0 v = {vdd}*(floor(v(s)/32) - 2*floor(v(s)/64))
-brng code_rng 0 v = {vdd}*floor(v(s)/64)
+* Every floor() has half a step of margin. Under gmin stepping these nodes
+* sit about 1e-14 V off their integers, and a floor() of an exact integer
+* flipped a bit, so stepping converged at a wrong code and failed.
+bs s 0 v = floor((v(x) + 0.5)/2)
+bside side 0 v = v(x) - 2*v(s)
+bi0 code_i0 0 v = {vdd}*(floor(v(s) + 0.5)       - 2*floor((v(s) + 0.5)/2))
+bi1 code_i1 0 v = {vdd}*(floor((v(s) + 0.5)/2)  - 2*floor((v(s) + 0.5)/4))
+bi2 code_i2 0 v = {vdd}*(floor((v(s) + 0.5)/4)  - 2*floor((v(s) + 0.5)/8))
+bj0 code_j0 0 v = {vdd}*(floor((v(s) + 0.5)/8)  - 2*floor((v(s) + 0.5)/16))
+bj1 code_j1 0 v = {vdd}*(floor((v(s) + 0.5)/16) - 2*floor((v(s) + 0.5)/32))
+bj2 code_j2 0 v = {vdd}*(floor((v(s) + 0.5)/32) - 2*floor((v(s) + 0.5)/64))
+brng code_rng 0 v = {vdd}*floor((v(s) + 0.5)/64)
 
 * ideal threshold: VFVS = (i + 2 - j/8)/12 x 0.6 V, times 9 (high) or 4.5 (low)
-bi ival 0 v = floor(v(s)) - 8*floor(v(s)/8) + 1
-bj jval 0 v = floor(v(s)/8) - 8*floor(v(s)/64)
-bgain gain 0 v = 4.5 + 4.5*floor(v(s)/64)
+bi ival 0 v = floor(v(s) + 0.5) - 8*floor((v(s) + 0.5)/8) + 1
+bj jval 0 v = floor((v(s) + 0.5)/8) - 8*floor((v(s) + 0.5)/64)
+bgain gain 0 v = 4.5 + 4.5*floor((v(s) + 0.5)/64)
 bvbat vbat_source 0 v = v(gain)*((v(ival) + 2 - v(jval)/8)/12*0.6 + (2*v(side) - 1)*2*0.00625)
 
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+
+* Newton from the previous point does not converge at a new code, so each
+* point goes straight to gmin stepping, in steps of 100.
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames

@@ -17,19 +17,26 @@ vbat vbat_source 0 0
 vx x 0 1
 
 * code decode
+* Every floor() has half a step of margin. Under gmin stepping these nodes
+* sit about 1e-14 V off their integers, and a floor() of an exact integer
+* flipped a bit, so stepping converged at a wrong code and failed.
 bn n 0 v = floor(v(x) + 0.5)
-bcoarse coarse 0 v = floor((v(n) - 1)/8)
+bcoarse coarse 0 v = floor((v(n) - 0.5)/8)
 bfine fine 0 v = 7 - (v(n) - 1 - 8*v(coarse))
-bi0 code_i0 0 v = {vdd}*(floor(v(coarse)/1) - 2*floor(v(coarse)/2))
-bi1 code_i1 0 v = {vdd}*(floor(v(coarse)/2) - 2*floor(v(coarse)/4))
-bi2 code_i2 0 v = {vdd}*floor(v(coarse)/4)
-bj0 code_j0 0 v = {vdd}*(floor(v(fine)/1) - 2*floor(v(fine)/2))
-bj1 code_j1 0 v = {vdd}*(floor(v(fine)/2) - 2*floor(v(fine)/4))
-bj2 code_j2 0 v = {vdd}*floor(v(fine)/4)
+bi0 code_i0 0 v = {vdd}*(floor(v(coarse) + 0.5) - 2*floor((v(coarse) + 0.5)/2))
+bi1 code_i1 0 v = {vdd}*(floor((v(coarse) + 0.5)/2) - 2*floor((v(coarse) + 0.5)/4))
+bi2 code_i2 0 v = {vdd}*floor((v(coarse) + 0.5)/4)
+bj0 code_j0 0 v = {vdd}*(floor(v(fine) + 0.5) - 2*floor((v(fine) + 0.5)/2))
+bj1 code_j1 0 v = {vdd}*(floor((v(fine) + 0.5)/2) - 2*floor((v(fine) + 0.5)/4))
+bj2 code_j2 0 v = {vdd}*floor((v(fine) + 0.5)/4)
 vrng code_rng 0 {vdd}
 
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+
+* Newton from the previous point does not converge at a new code, so each
+* point goes straight to gmin stepping, in steps of 100.
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames
