@@ -11,8 +11,10 @@ xmt3   tail  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58 as=0.58 pd=
 xmt4   tail  vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58 as=0.58 pd=4.58   ps=4.58   $ fourth unit, 20 nA tail for the 100 us response
 
 * input pair
-xmip   out1  inp tail vdd sky130_fd_pr__pfet_01v8 w=100 l=2  ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for mismatch, W/L 50 keeps the tail off the rail at 1.35 V
-xmin   dio   inn tail vdd sky130_fd_pr__pfet_01v8 w=100 l=2  ad=29   as=29   pd=200.58 ps=200.58 $ vfvs side, drain on the diode so it does not swing
+* Both devices share one n-well on the tail. With the well on vdd, its drain
+* junctions coupled VDD ripple straight into out1 and dio.
+xmip   out1  inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=2  ad=29   as=29   pd=200.58 ps=200.58 $ 200 um2 for mismatch, W/L 50 keeps the tail off the rail at 1.35 V
+xmin   dio   inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=2  ad=29   as=29   pd=200.58 ps=200.58 $ vfvs side, drain on the diode so it does not swing
 
 * mirror load
 xmld   dio   dio vss  vss sky130_fd_pr__nfet_01v8 w=10  l=20 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 200 um2 for mismatch, long for output resistance

@@ -240,7 +240,7 @@ COLUMN_M2A, COLUMN_M1, COLUMN_M2B = 8.16, 25.01, 41.86
 ROW_GAP = 4.0
 HOLE_MARGIN, DNW_MARGIN = 0.8, 2.0
 
-SPINE_VSS, SPINE_VDD, SPINE_VREF1 = -3.0, -4.5, -6.0
+SPINE_VSS, SPINE_VDD, SPINE_VREF1, SPINE_WELL = -3.0, -4.5, -6.0, -7.5
 
 TRACKS = ["vss", "vdd", "vref1", *[f"tap{k}" for k in range(8)], *[f"vj{k}" for k in range(8)]]
 
@@ -372,8 +372,16 @@ def build(folder, output):
     edges = [-0.4, *[edge for hole in holes for edge in hole], array_right + 0.4]
     for left, right in zip(edges[::2], edges[1::2]):
         d.tap_strip(hole_bottom, ntap_y, (left + right) / 2, NSDM, vertical=True)
-    d.hline(MET1, SPINE_VDD, holes[0][0], ntap_y, 0.5)
-    d.stack(SPINE_VDD, ntap_y)
+
+    # The deep n-well and its taps sit on vref, not vdd. Each M1 p-well (vsub,
+    # at most 0.5 V) faces the deep n-well across about 0.5 pF, which carried
+    # VDD ripple into vsub and VFVS. VREF sits above every p-well inside, and
+    # no PMOS may be placed in this well.
+    d.hline(MET1, SPINE_WELL, holes[0][0], ntap_y, 0.5)
+    d.stack(SPINE_WELL, ntap_y)
+    d.vertical(SPINE_WELL, ntap_y, track_y("tap7"), "tap7")
+    d.via2(SPINE_WELL, track_y("tap7"))
+    channel["tap7"].append((SPINE_WELL, None))
 
     vss_low = row_bottom - 45.0
     vss_high = row_top + 45.0
@@ -502,6 +510,13 @@ def build(folder, output):
             if pin_y is not None:
                 d.vertical(x, pin_y, y, net)
                 d.via2(x, y)
+
+    # no PMOS in the deep n-well
+    for reference in top.references:
+        if "pfet" in reference.cell.name:
+            (x0, y0), (x1, y1) = reference.bounding_box()
+            if x0 < array_right and x1 > 0.0 and y0 < dnw_top and y1 > dnw_bottom:
+                raise SystemExit(f"{reference.cell.name} at {reference.origin} lies in the deep n-well")
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     library.write_gds(output)
