@@ -6,7 +6,7 @@
 * VBAT half a step (28.125 mV) below and above the ideal (8,5) high threshold,
 * 9 x 0.46875 V
 .param vthr=4.21875 half=28.125m
-.param vmean=1.70 tquiet=0.2m fast=30m slow=70m
+.param vmean=1.70 tquiet=20u fast=30m slow=70m
 
 * ripple on VDD
 * Each burst is a sine from tquiet, stopped by its negative a whole number of
@@ -51,14 +51,15 @@ set wr_singlescale
 save v(vdd) v(vout_low) v(vout_high) v(xlow.xdut.vfvs) v(xhigh.xdut.vfvs)
 
 * Each burst starts from the operating point, which gives the settled state:
-* the power-on hold released and VFVS at its level. One run with one step
-* limit for both bursts cost over 10 CPU-minutes, most of it on the slow
-* burst at the fast burst's step.
+* the power-on hold released and VFVS at its level. A point costs about 30 ms
+* of CPU with two detectors, so the fast burst takes 10 points a period and
+* runs alone, and the slow burst runs after it from the operating point
+* again with a 2 us step limit.
 
-* 1 MHz for 1 ms, 16 points a period
+* 1 MHz for 1 ms
 alterparam slow = 0
 reset
-tran 62.5n 1.2m 0 62.5n
+tran 100n 1.02m 0 100n
 let vdd = v(vdd)
 let vout_low = v(vout_low)
 let vout_high = v(vout_high)
@@ -70,7 +71,7 @@ wrdata fast.txt vdd vout_low vout_high vfvs_low vfvs_high
 alterparam fast = 0
 alterparam slow = 70m
 reset
-tran 1u 2.2m 0 1u
+tran 2u 2.02m 0 2u
 let vdd = v(vdd)
 let vout_low = v(vout_low)
 let vout_high = v(vout_high)
