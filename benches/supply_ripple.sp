@@ -51,7 +51,7 @@ set wr_singlescale
 save v(vdd) v(vout_low) v(vout_high) v(xlow.xdut.vfvs) v(xhigh.xdut.vfvs)
 
 * Each burst starts from the operating point, which gives the settled state:
-* the power-on hold released and VFVS at its level. A point costs about 30 ms
+* the power-on hold released and VFVS at its level. A point costs about 60 ms
 * of CPU with two detectors, so the fast burst takes 10 points a period and
 * runs alone, and the slow burst runs after it from the operating point
 * again with a 2 us step limit.
