@@ -68,8 +68,16 @@ VOUT is held low after power-up until VDD has passed the supply detector's
 release level (1.29 to 1.55 V), VREF is present and a delay timed from
 IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
-J pulses the same reset, so VOUT is blanked and VFVS again settles from
-below. A change of RNG is not blanked.
+J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
+and starts a blank of about ten hold delays (about 30 ms at tt). During
+the blank VOUT keeps the level it had before the change, and when the
+blank ends it follows the new comparison. A change during the power-on
+hold restarts the hold instead. A change of RNG is not blanked.
+
+The deep n-well under the subtractors is tied to VREF and the comparator's
+input pair sits in an n-well tied to its tail, so ripple on VDD does not
+reach VFVS or the comparator's high-impedance nodes through well
+capacitance.
 
 4 Electrical characteristics
 ----------------------------
@@ -132,7 +140,7 @@ uses the subtractor with the least current, and VFVS is still 2.8 mV
 reports a battery that is up to 25 mV below the threshold as good until
 then.
 
-After a change of I or J, VOUT is blanked for the hold delay and VFVS
+After a change of I or J, VOUT keeps its level through the blank and VFVS
 settles from below. The code_change_settle row gives the worst time to
 within 1 mV over the transitions (8,0) to (1,7), (1,7) to (8,0), (1,0) to
 (1,7), (1,7) to (1,0), (8,0) to (1,0) and a range flip. At ss_cold the
@@ -193,6 +201,15 @@ run named in Section 4 (extracted core).
   with estimated wire loads; the decoder alone went through the OpenROAD
   flow.
 * Noise was not simulated. ngspice devices are silent in transient.
+* The isolated p-well diode of each M1 is in neither the schematic nor the
+  extracted netlist, because the kit's continuous library gives it no
+  current. The nonfet corner library gives 57.6 to 62.3 pA at 85 C for 0.1
+  to 1.83 V of reverse bias, and the same current injected into vsub
+  moves VFVS by 0.05, 0.08 and 0.14 mV at ff_hot, tt and ss_cold at 85 C
+  (p-well leakage record, schematic core).
+* The supply_ripple bench drives one ripple pattern (1.70 V with 30 mV at
+  1 MHz for 1 ms, then 70 mV at 10 kHz for 2 ms, each burst from the
+  operating point) at code (8,5) high only.
 * Of the 30-sample step run at ff_hot and -40 C (``make steps-mismatch``,
   schematic), sample 24 gave no figures: an ngspice error in the poly
   resistor model's expression voided it. The other 29 samples have steps

@@ -3,7 +3,8 @@ Design review table
 
 The table below holds the findings of the plan review (R1 to R8), of the
 second review of the plan (S1 to S5) and of the review of the first landed
-schematic (L1 to L8), in the project's words. Figures come from
+schematic (L1 to L8), the crossing runs (X1 to X3) and of the review of
+the landed detector with its drawn core (D1 to D7), in the project's words. Figures come from
 ``signoff sim`` design runs on the schematic unless a row names the CI run
 of ``signoff run signoff/chitre.toml``. "Open" means the item stands in the
 open list ``signoff/pending``.
@@ -137,4 +138,38 @@ open list ``signoff/pending``.
      - serious
      - The model takes VFVS gain and offset, divider ratio, tap leakage, comparator offset and hysteresis from block runs at the same corner
      - model bench with row model_agreement at every corner; planted fault divider_unit_short moves the fitted ratio and is caught by threshold_high
-
+   * - D1
+     - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine, because the sweep benches decode their codes with ``floor()`` of arguments that land exactly on integers, so gmin stepping converges at a wrong code and falls back to slow true stepping
+     - serious
+     - Every decode has half a step of margin and the sweep decks set ``noopiter gminfactor=100``; the (8,5) threshold ramps span 4.151 to 4.279 V. The sweep figures are unchanged to 3 uV (fvs_steps, core_steps, detect and the 30 threshold samples at tt, step and threshold rows at every corner, extracted core)
+     - decode test in the unit tests (every pin level at every point, with 1 nV of error either way); CPU of the fresh-clone CI run in the README
+   * - D2
+     - VOUT is forced low for the hold timer at every change of I or J
+     - serious
+     - A code change after the release starts a blank of about ten hold delays, timed from the hold capacitor's twin charged by fourteen hold sources in series, during which both Schmitt stacks are cut from the output node and a keeper holds VOUT. Power-up and a missing VREF still force VOUT low
+     - code_change_vout with rows code_change_vout_high and code_change_vout_low at every corner
+   * - D3
+     - A third of the settling time constant is the self-cascode top's gate area
+     - minor
+     - Two further attempts with a smaller top (L = 0.35 um, W/L ratio 16 and 8): 32.5 and 32.1 ms at ss_cold against 38.1 ms, and with ratio 16 vfvs_error rose to 2.58 mV at -40 C. Not built; the row is out of reach with the records of attempts 3 to 5
+     - code_change and fvs_steps at ss_cold (schematic), kept as the row's records
+   * - D4
+     - M1's isolated p-well diode is in no netlist
+     - minor
+     - The kit's p-well diode gives 57.6 to 62.3 pA at 85 C for 0.1 to 1.83 V of reverse bias (nonfet corner library); the same current injected into vsub moves VFVS by 0.05, 0.08 and 0.14 mV at ff_hot, tt and ss_cold at 85 C. Stated in the datasheet
+     - ``make pwell-leak``, kept as the p-well leakage record (schematic core)
+   * - D5
+     - A planted fault's comment said it opened a fine PMOS switch, which the NMOS-only fine MUX no longer has
+     - minor
+     - The patch and the decoder comment say that the fault powers the subtractor named by I in place of J
+     - planted fault fine_complement_from_coarse, caught by logic_bench
+   * - D6
+     - ``make`` stops on a fresh machine because matplotlib is missing
+     - serious
+     - ``make`` installs whichever of NumPy, gdstk and matplotlib Python cannot import
+     - ``make`` on a fresh clone with an empty HOME
+   * - D7
+     - VDD ripple inside the supply range reaches VFVS through the deep n-well (513 fF to each vsub) and the comparator pair's drains through its n-well
+     - serious
+     - The deep n-well, its ring and strips are tapped to VREF, above every p-well inside it, and the pair's n-well is tied to its tail. VFVS swing at ss_cold fell from 18.3 to 0.79 mV peak-to-peak (extracted core). On the unmended design the bench saw no wrong VOUT edge either, with VBAT 21.6 mV below the measured threshold at ss_cold, so the row alone would not catch the coupling coming back; the reported swing would
+     - supply_ripple with row supply_ripple at every corner, VFVS swing and mean shift reported

@@ -223,3 +223,35 @@ Each failure met while designing, with its cause and fix.
     which prints the nominal run alone and a summary of the samples, so it
     could never have passed. Fix: the target now writes a record line for
     each run and counts the samples with figures in it.
+27. **Sweeps converged at a wrong code under gmin stepping.** The sweep
+    benches decoded the code number with ``floor()`` of arguments that
+    land exactly on integers. The stepping's diagonal conductance put
+    about 1e-14 V of error on those nodes, a bit flipped, dynamic gmin
+    stepping converged at a wrong code and failed, and true gmin stepping
+    followed at 52 to 59 of the 64 codes of fvs_steps. This was most of
+    the 251 CPU-minutes of the CI run of commit cc13bcd. Fix: half a step
+    of margin in every decode and ``noopiter gminfactor=100`` in the
+    sweep decks. fvs_steps then took 145 s at tt in place of 433 s, with
+    every VFVS within 3 uV (design runs, extracted core).
+28. **VDD ripple coupled into vsub.** The deep n-well under the eight M1
+    p-wells was tapped to VDD, which put 513 fF between each vsub and VDD,
+    and the comparator pair's n-well sat on VDD beside its
+    high-impedance drains. VFVS swung 18.3 mV peak-to-peak under 70 mV of
+    10 kHz ripple at ss_cold (supply_ripple bench, extracted core). Fix:
+    the deep n-well is tapped to VREF and the pair's n-well to its tail,
+    and the swing fell to 0.79 mV.
+29. **A power-flag latch flipped at a code change.** A first blank design
+    kept a NOR latch that remembered whether the last reset came from the
+    supply. While the hold ran, both of its states were stable, and in a
+    40 ms transient at tt it fell into the wrong one at a code change, so
+    the blank lasted only the 3.5 ms hold. Fix: no latch. The hold
+    capacitor and its release are the memory, so a code change restarts
+    the hold only while it runs and otherwise starts a separate blank
+    timer.
+30. **False keeper flips from the trapezoidal rule.** The code_change_vout
+    bench rang at the change detector's pulse with the trapezoidal rule
+    (values alternating from step to step), and the output keeper flipped
+    in one false step, so VOUT rose to 1.99 V during a blank at ff_hot
+    with the comparator output still low. Fix: the bench integrates with
+    gear, as the threshold benches do, and then met both rows at ff_hot
+    (0.6 and 0.04 mV).
