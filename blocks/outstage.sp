@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* outstage.sp    Starved Schmitt output stage with power-on hold
+* outstage.sp    Starved Schmitt output stage, power-on hold, code blank
 * ----------------------------------------------------------------------------
 
 .subckt outstage in vdd vss vref vbn vbp nchg ref vout
@@ -14,13 +14,23 @@ xmen   vrlo  vref vss  vss sky130_fd_pr__nfet_01v8 w=1    l=2  ad=0.29 as=0.29 p
 xmiv_n vrok  vrlo vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current on slow edges
 xmiv_p vrok  vrlo vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current on slow edges
 
-* timer reset, high while either detector is low or a code change is seen
+* clamp enable, high while either detector is low or a code change is seen
 xmra_p rst   dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmrb_p rst   vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmrc_p rst   nchg vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up
 xmra_n rst   dok  rmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
 xmrb_n rmid  vrok rmid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
 xmrc_n rmid2 nchg vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down
+
+* power reset, high while either detector is low
+xmqa_p rstp  dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up, as the clamp enable
+xmqb_p rstp  vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-up, as the clamp enable
+xmqa_n rstp  dok  qmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down, as the clamp enable
+xmqb_n qmid  vrok vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nand pull-down, as the clamp enable
+
+* code change pulse, high for the detector's delay
+xmcg_n chg   nchg vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
+xmcg_p chg   nchg vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ inverter
 
 * reference clamp
 * While the supply or VREF is missing, and for a moment after a code change,
@@ -30,8 +40,12 @@ xmrc_n rmid2 nchg vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 p
 xmcl   ref   rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 for pA leakage at 85 C
 
 * timer
+* The power reset restarts the hold. A code change restarts it only while
+* the hold is still running, and otherwise starts the code blank below.
 xmtc   vt    vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit width, a fifth of a unit, about 1 nA and none without ibias
-xmtr   vt    rst  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset switch
+xmtr   vt    rstp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset switch
+xmtx   vt    chg  tx   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code change reset, as the reset switch
+xmty   tx    tdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only while the hold runs
 xct    vt    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                 $ about 3.9 pF, 3.5 ms to half vdd at 27 C
 
 * timer threshold
@@ -41,23 +55,62 @@ xmt2_n rel   tdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 p
 xmt2_p rel   tdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak against its load cap
 xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                                  $ holds rel low while vdd ramps
 
+* code blank timer
+* The same capacitor as the hold, charged from fourteen hold sources in
+* series, so the blank lasts about ten holds and outlasts the subtractor's
+* 11 ms settling tail at ss, -40 C. The capacitor is kept charged while the hold
+* runs, and a code change discharges it only after the release.
+xmbs1  bs1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs2  bs2   vbp  bs1  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs3  bs3   vbp  bs2  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs4  bs4   vbp  bs3  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs5  bs5   vbp  bs4  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs6  bs6   vbp  bs5  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs7  bs7   vbp  bs6  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs8  bs8   vbp  bs7  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs9  bs9   vbp  bs8  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs10 bs10  vbp  bs9  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs11 bs11  vbp  bs10 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs12 bs12  vbp  bs11 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs13 bs13  vbp  bs12 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbs14 vb    vbp  bs13 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+xmbh   vb    rel  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no blank while the hold runs
+xmbx   vb    chg  bx   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code change reset, as the reset switch
+xmby   bx    rel  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only after the release
+xcb    vb    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                 $ about 3.9 pF, as the hold
+
+* blank threshold
+xmb1_n bdb   vb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vb ramps
+xmb1_p bdb   vb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vb ramps
+xmb2_n bon   bdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high when the blank is over
+xmb2_p bon   bdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high when the blank is over
+
 * starved schmitt inverter with hold
 * The supply detector gates this stage directly as well as through the timer reset. With the
 * timer alone, a 1 s ramp at ff and 85 C released near 0.27 V, because the timer completed
-* while the logic was still subthreshold.
+* while the logic was still subthreshold. During a code blank both stacks are cut from a
+* and the keeper holds it.
 xmsp0  p0    vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, 5 nA pull-up limit
 xmsp1  p1    in   p0   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
-xmsp2  a     in   p1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
+xmsp2  pb    in   p1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsp3  p1    a    vss  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt feedback
+xmspb  a     bdb  pb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up during a blank
 xmsn2  a     in   n1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsn1  n1    in   n2   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsn3  n1    a    vdd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt feedback
-xmsnh  n2    rel  n4   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-down while held
+xmsnb  n2    bon  n5   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-down during a blank
+xmsnh  n5    rel  n4   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-down while held
 xmsnd  n4    dok  n3   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ supply detector also opens it
 xmsn0  n3    vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 10 nA pull-down limit
 xmsph  a     rel  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ unstarved hold pull-up
 xmspd  a     dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold pull-up from the supply detector
 xca    a     vdd       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                                  $ a follows vdd during the ramp
+
+* keeper, a clocked inverter from vout back to a during a blank
+xmkp1  kp    vout vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-up
+xmkp2  a     bon  kp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
+xmkn2  a     bdb  kn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
+xmkn1  kn    vout vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-down
 
 * final inverter
 xmon   vout  a    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down wins at low vdd

@@ -531,6 +531,65 @@ def settle(time, pins, nodes, finals, vdd):
     return figures
 
 
+# Code sequences of the VOUT hold bench: (8,0) high, (1,7) high, (8,0) high,
+# and below both thresholds then (1,7) low
+HOLD_ABOVE_CODES = [(8, 0, 1), (1, 7, 1), (8, 0, 1)]
+HOLD_BELOW_CODES = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 7, 0)]
+
+
+def code_windows(time, pins, vdd, expect):
+    """Edges of the code changes, after checking the codes against EXPECT."""
+    edges = code_edges(time, pins, vdd)
+    bounds = [float(time[0])] + edges + [float(time[-1])]
+    codes = []
+    for start, stop in zip(bounds, bounds[1:]):
+        middle = min(int(np.searchsorted(time, (start + stop) / 2)), len(time) - 1)
+        levels = [values[middle] for values in pins]
+        codes.append(decode(levels, vdd, f"code at {time[middle]:.6g} s"))
+    if codes != expect:
+        raise MeasureError(f"codes {', '.join(map(label, codes))}, "
+                           f"expected {', '.join(map(label, expect))}")
+    return edges
+
+
+def vout_hold(above, below, vdd):
+    """VOUT through code changes with VBAT above and below both thresholds, in V.
+
+    ABOVE and BELOW each hold (time, pins, vout). Above, the figure is VDD
+    less VOUT's lowest sample over the run. Below, it is VOUT's highest
+    sample up to the last change, and the time from that change until VOUT
+    rises through half VDD shows that the blank ends (ms).
+    """
+    figures = {}
+    for name, (time, pins, vout), expect in (("above", above, HOLD_ABOVE_CODES),
+                                              ("below", below, HOLD_BELOW_CODES)):
+        time = np.asarray(time, dtype=float)
+        pins = [np.asarray(values, dtype=float) for values in pins]
+        vout = np.asarray(vout, dtype=float)
+        require_samples(time, *pins, vout)
+        require_rising("time", time)
+        if len(pins) != len(CODE_PINS):
+            raise MeasureError(f"{name}: {len(pins)} code pins, {len(CODE_PINS)} expected")
+        try:
+            edges = code_windows(time, pins, vdd, expect)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+        if name == "above":
+            figures["above_droop_v"] = float(vdd - vout.min())
+            continue
+
+        last = edges[-1]
+        figures["below_peak_v"] = float(vout[time < last].max())
+        index, fraction, direction = crossings(vout, vdd / 2)
+        moments = at(time, index, fraction)
+        rising = moments[(direction > 0) & (moments > last)]
+        if len(rising) == 0 or vout[-1] <= vdd / 2:
+            raise MeasureError(f"below: VOUT does not follow the change at {last:.6g} s")
+        figures["follow_ms"] = float((rising[0] - last) * 1e3)
+    return figures
+
+
 # ============================================================================
 # Command line
 # ============================================================================
@@ -624,6 +683,16 @@ def run_sweep(directory, vdd, options):
     return {"errors": sum(figures.values()), **figures}
 
 
+def run_hold(directory, vdd, options):
+    converged(read_log(directory))
+    names = ["time", *CODE_PINS, "vout"]
+    waves = []
+    for filename in ("above.txt", "below.txt"):
+        columns = load(directory, filename, names)
+        waves.append((columns[0], columns[1:-1], columns[-1]))
+    return vout_hold(*waves, vdd)
+
+
 def read_log(directory):
     path = os.path.join(directory, "run.log")
     try:
@@ -667,6 +736,7 @@ KINDS = {
     "sweep":     run_sweep,
     "settle":    run_settle,
     "core_steps": run_core_steps,
+    "hold":      run_hold,
 }
 
 

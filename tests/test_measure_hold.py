@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# test_measure_hold.py    Tests of the VOUT hold measurement
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import tempfile
+import unittest
+
+import numpy as np
+
+from tests.support import CASES, measure, printed_figures, run_measure
+
+# a case keeps ngspice's output under a name that is not a log
+SIMULATOR_OUTPUT = "ngspice_output.txt"
+RUN_LOG = "run.log"
+
+VDD = 1.8
+EDGES = (1e-3, 46e-3, 91e-3)
+PINS = {
+    (8, 0, 1): (1, 1, 1, 0, 0, 0, 1),
+    (1, 7, 1): (0, 0, 0, 1, 1, 1, 1),
+    (1, 7, 0): (0, 0, 0, 1, 1, 1, 0),
+    (8, 0, 0): (1, 1, 1, 0, 0, 0, 0),
+}
+ABOVE = [(8, 0, 1), (1, 7, 1), (8, 0, 1)]
+BELOW = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 7, 0)]
+
+
+def run(codes, vout, stop):
+    """Time, pins and VOUT through CODES, one change at each of EDGES."""
+    edges = EDGES[:len(codes) - 1]
+    marks = [edge + shift for edge in edges for shift in (0.0, 10e-9)]
+    time = np.unique(np.concatenate([np.linspace(0.0, stop, 4001), marks]))
+    pins = np.outer(PINS[codes[0]], np.full(len(time), VDD))
+    for edge, code in zip(edges, codes[1:]):
+        after = time > edge
+        pins[:, after] = np.outer(PINS[code], np.full(after.sum(), VDD))
+    return time, list(pins), vout(time)
+
+
+def bump(time, centre, height):
+    return height * np.exp(-((time - centre) / 1e-3) ** 2)
+
+
+def above(dips=(0.05,)):
+    centres = (20e-3, 60e-3)
+    return run(ABOVE, lambda time: VDD - sum(bump(time, centre, dip)
+                                             for centre, dip in zip(centres, dips)), 91e-3)
+
+
+def below(peaks=(0.03,), follow=30e-3, codes=BELOW):
+    centres = (20e-3, 60e-3)
+
+    def vout(time):
+        level = sum(bump(time, centre, peak) for centre, peak in zip(centres, peaks))
+        if follow is not None:
+            level = level + np.where(time >= EDGES[2] + follow, VDD, 0.0)
+        return level
+    return run(codes, vout, 136e-3)
+
+
+# ============================================================================
+# VOUT through code changes
+# ============================================================================
+
+class Hold(unittest.TestCase):
+
+    def test_known_answer(self):
+        figures = measure.vout_hold(above(), below(), VDD)
+        self.assertAlmostEqual(figures["above_droop_v"], 0.05, delta=1e-4)
+        self.assertAlmostEqual(figures["below_peak_v"], 0.03, delta=1e-4)
+        self.assertAlmostEqual(figures["follow_ms"], 30.0, delta=0.05)
+
+    def test_worst_dip_in_both_orders(self):
+        for dips in ((0.02, 0.07), (0.07, 0.02)):
+            figures = measure.vout_hold(above(dips), below(), VDD)
+            self.assertAlmostEqual(figures["above_droop_v"], 0.07, delta=1e-4)
+
+    def test_worst_peak_in_both_orders(self):
+        for peaks in ((0.01, 0.04), (0.04, 0.01)):
+            figures = measure.vout_hold(above(), below(peaks), VDD)
+            self.assertAlmostEqual(figures["below_peak_v"], 0.04, delta=1e-4)
+
+    def test_output_forced_low_reads_as_full_droop(self):
+        time, pins, _ = above()
+        vout = np.where((time > 1e-3) & (time < 4.4e-3), 0.0, VDD)
+        figures = measure.vout_hold((time, pins, vout), below(), VDD)
+        self.assertAlmostEqual(figures["above_droop_v"], VDD, delta=1e-6)
+
+    def test_early_rise_counts_before_the_last_change(self):
+        time, pins, vout = below()
+        vout = np.where((time > 80e-3) & (time < 85e-3), VDD, vout)
+        figures = measure.vout_hold(above(), (time, pins, vout), VDD)
+        self.assertAlmostEqual(figures["below_peak_v"], VDD, delta=1e-6)
+        self.assertAlmostEqual(figures["follow_ms"], 30.0, delta=0.05)
+
+    def test_high_at_the_last_change_is_not_a_follow(self):
+        time, pins, vout = below(follow=None)
+        vout = np.where(time > 80e-3, VDD, vout)
+        with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
+            measure.vout_hold(above(), (time, pins, vout), VDD)
+
+    def test_never_follows(self):
+        with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
+            measure.vout_hold(above(), below(follow=None), VDD)
+
+    def test_falling_edge_is_not_a_follow(self):
+        time, pins, _ = below(follow=None)
+        vout = np.where((time > 100e-3) & (time < 110e-3), VDD, 0.0)
+        with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
+            measure.vout_hold(above(), (time, pins, vout), VDD)
+
+    def test_wrong_code_sequence(self):
+        with self.assertRaisesRegex(measure.MeasureError, "below: codes"):
+            measure.vout_hold(above(), below(codes=[(8, 0, 1), (1, 7, 1), (8, 0, 1), (8, 0, 0)]),
+                              VDD)
+        with self.assertRaisesRegex(measure.MeasureError, "above: codes"):
+            measure.vout_hold(below(), below(), VDD)
+
+    def test_pin_between_rails(self):
+        time, pins, vout = above()
+        pins[3] = np.where(time > 30e-3, VDD / 2 + 0.1, pins[3])
+        with self.assertRaises(measure.MeasureError):
+            measure.vout_hold((time, pins, vout), below(), VDD)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+class CommandLine(unittest.TestCase):
+
+    def copy_of(self, name):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        for filename in os.listdir(os.path.join(CASES, name)):
+            target = RUN_LOG if filename == SIMULATOR_OUTPUT else filename
+            shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
+        return folder
+
+    def failed(self, result):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+
+    def test_known_answer(self):
+        result = run_measure(self.copy_of("hold_known"), "hold", vdd=str(VDD))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed_figures(result.stdout)
+        self.assertEqual(list(figures), ["above_droop_v", "below_peak_v", "follow_ms"])
+        self.assertAlmostEqual(figures["above_droop_v"], 0.05, delta=2e-4)
+        self.assertAlmostEqual(figures["below_peak_v"], 0.03, delta=2e-4)
+        self.assertAlmostEqual(figures["follow_ms"], 30.0, delta=0.6)
+
+    def test_transient_op_fallback_fails(self):
+        self.failed(run_measure(self.copy_of("hold_fallback"), "hold", vdd=str(VDD)))
+
+    def test_garbled_file_fails(self):
+        self.failed(run_measure(self.copy_of("hold_garbled"), "hold", vdd=str(VDD)))
+
+    def test_missing_file_fails(self):
+        for filename in ("above.txt", "below.txt", RUN_LOG):
+            folder = self.copy_of("hold_known")
+            os.remove(os.path.join(folder, filename))
+            self.failed(run_measure(folder, "hold", vdd=str(VDD)))
+
+    def test_missing_supply_fails(self):
+        self.failed(run_measure(self.copy_of("hold_known"), "hold", vdd=None))
+
+
+if __name__ == "__main__":
+    unittest.main()
