@@ -48,7 +48,7 @@ set wr_singlescale
 save v(code_i0) v(code_i1) v(code_i2) v(code_j0) v(code_j1) v(code_j2) v(code_rng) v(vout)
 
 * VBAT one step above both thresholds, two changes
-tran 20u 91m 0 100u
+tran 20u 91m 0 20u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)
@@ -62,7 +62,7 @@ wrdata above.txt i0 i1 i2 j0 j1 j2 rng vout
 * VBAT one step below both thresholds, then (1,7) low
 alterparam vbat = 0.9
 reset
-tran 20u 136m 0 100u
+tran 20u 136m 0 20u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)

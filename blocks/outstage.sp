@@ -57,7 +57,7 @@ xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 
 * code blank timer
 * The same capacitor as the hold, charged from fourteen hold sources in
-* series, so the blank lasts about ten holds and outlasts the subtractor's
+* series, so the blank lasts about nine holds and outlasts the subtractor's
 * 11 ms settling tail at ss, -40 C. The capacitor is kept charged while the hold
 * runs, and a code change discharges it only after the release.
 xmbs1  bs1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
