@@ -7,6 +7,10 @@
 * case then steps to (1,7) low, whose threshold lies below VBAT, to show that
 * the blank ends and VOUT follows the new comparison.
 
+* The trapezoidal rule rang at the change detector's pulse and flipped the
+* keeper in a false step at ff_hot; gear does not, as in the threshold benches.
+.option method=gear
+
 .include $ROOT/benches/fixture.sp
 .include $ROOT/blocks/chitre.sp
 

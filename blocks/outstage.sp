@@ -82,8 +82,14 @@ xcb    vb    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                     
 * blank threshold
 xmb1_n bdb   vb   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vb ramps
 xmb1_p bdb   vb   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vb ramps
-xmb2_n bon   bdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high when the blank is over
-xmb2_p bon   bdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high when the blank is over
+* The change pulse cuts the stage at once, because the clamp pulls vfvs low
+* and the comparator can turn before vb has fallen through bdb's threshold.
+xmb2_n bon   bdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nor, high when the blank is over
+xmb3_n bon   chg  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nor, low during the change pulse
+xmb2_p bm    bdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nor pull-up
+xmb3_p bon   chg  bm   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ nor pull-up
+xmb4_n bcut  bon  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high during a blank or pulse
+xmb4_p bcut  bon  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ high during a blank or pulse
 
 * starved schmitt inverter with hold
 * The supply detector gates this stage directly as well as through the timer reset. With the
@@ -94,7 +100,7 @@ xmsp0  p0    vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58 as=0.58 p
 xmsp1  p1    in   p0   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsp2  pb    in   p1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsp3  p1    a    vss  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt feedback
-xmspb  a     bdb  pb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up during a blank
+xmspb  a     bcut pb   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the pull-up during a blank
 xmsn2  a     in   n1   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsn1  n1    in   n2   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt stack
 xmsn3  n1    a    vdd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ schmitt feedback
@@ -109,7 +115,7 @@ xca    a     vdd       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 * keeper, a clocked inverter from vout back to a during a blank
 xmkp1  kp    vout vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-up
 xmkp2  a     bon  kp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
-xmkn2  a     bdb  kn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
+xmkn2  a     bcut kn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
 xmkn1  kn    vout vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-down
 
 * final inverter
