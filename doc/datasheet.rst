@@ -207,6 +207,12 @@ run named in Section 4 (extracted core).
   to 1.83 V of reverse bias, and the same current injected into vsub
   moves VFVS by 0.05, 0.08 and 0.14 mV at ff_hot, tt and ss_cold at 85 C
   (p-well leakage record, schematic core).
+* At ff_hot the blank did not hold through the change from (8,0) high to
+  (1,7) low, which also changes RNG: VOUT followed the new comparison
+  0.23 ms after the change, where the blank lasts 29.7 ms at tt and
+  33.5 ms at ss_cold (code_change_vout design runs, extracted core). VOUT
+  went to its correct new level, and the bench's two rows are met at every
+  corner, but the cause was not found.
 * The supply_ripple bench drives one ripple pattern (1.70 V with 30 mV at
   1 MHz for 1 ms, then 70 mV at 10 kHz for 2 ms, each burst from the
   operating point) at code (8,5) high only.
