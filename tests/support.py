@@ -4,8 +4,10 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "tools", "measure.py")
@@ -31,6 +33,20 @@ def run_measure(folder, *arguments, vdd="1.8"):
         environment["SIGNOFF_VDD"] = vdd
     return subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
+
+
+def copy_case(test, name):
+    """Copy case NAME into a run folder that TEST removes after it.
+
+    A case keeps its simulator output as ngspice_output.txt, and the copy
+    takes the name run.log that a run folder gives it.
+    """
+    folder = tempfile.mkdtemp()
+    test.addCleanup(shutil.rmtree, folder)
+    for filename in os.listdir(os.path.join(CASES, name)):
+        target = "run.log" if filename == "ngspice_output.txt" else filename
+        shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
+    return folder
 
 
 def printed_figures(stdout):

@@ -3,16 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES, measure, printed_figures, run_measure
+from tests.support import CASES, copy_case, measure, printed_figures, run_measure
 
-# a case keeps ngspice's output under a name that is not a log
-SIMULATOR_OUTPUT = "ngspice_output.txt"
+# name of the simulator output in a run folder
 RUN_LOG = "run.log"
 
 VDD = 1.8
@@ -132,12 +129,7 @@ class Hold(unittest.TestCase):
 class CommandLine(unittest.TestCase):
 
     def copy_of(self, name):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        for filename in os.listdir(os.path.join(CASES, name)):
-            target = RUN_LOG if filename == SIMULATOR_OUTPUT else filename
-            shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
-        return folder
+        return copy_case(self, name)
 
     def failed(self, result):
         self.assertNotEqual(result.returncode, 0)

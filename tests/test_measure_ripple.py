@@ -3,18 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES, measure, printed_figures, run_measure
+from tests.support import CASES, copy_case, measure, printed_figures, run_measure
 
 # a case keeps ngspice's output under a name that is not a log; the
 # measurement reads it as run.log in a run folder
-SIMULATOR_OUTPUT = "ngspice_output.txt"
-RUN_LOG = "run.log"
 
 QUIET = 0.2e-3
 ARGUMENTS = ("--quiet", "0.2e-3", "--burst", "fast", "1.2e-3", "--burst", "slow", "2.2e-3")
@@ -116,13 +112,7 @@ class Bursts(unittest.TestCase):
 class CommandLine(unittest.TestCase):
 
     def copy_of(self, name):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        for filename in os.listdir(os.path.join(CASES, name)):
-            # the simulator output of a case takes the name a run folder gives it
-            target = RUN_LOG if filename == SIMULATOR_OUTPUT else filename
-            shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
-        return folder
+        return copy_case(self, name)
 
     def run_case(self, name, *arguments):
         return run_measure(self.copy_of(name), "ripple", *arguments)

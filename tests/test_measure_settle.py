@@ -3,18 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES, measure, printed_figures, run_measure
+from tests.support import CASES, copy_case, measure, printed_figures, run_measure
 
 # a case keeps ngspice's output under a name that is not a log; the
 # measurement reads it as run.log in a run folder
-SIMULATOR_OUTPUT = "ngspice_output.txt"
-RUN_LOG = "run.log"
 
 VDD = 1.8
 FINALS = ("--final", "dc_80h.txt", "--final", "dc_17h.txt")
@@ -153,13 +149,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     def copy_of(self, name):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        for filename in os.listdir(os.path.join(CASES, name)):
-            # the simulator output of a case takes the name a run folder gives it
-            target = RUN_LOG if filename == SIMULATOR_OUTPUT else filename
-            shutil.copy(os.path.join(CASES, name, filename), os.path.join(folder, target))
-        return folder
+        return copy_case(self, name)
 
     def test_known_answer(self):
         result = self.run_case("settle_known", *FINALS)
