@@ -9,9 +9,6 @@ import numpy as np
 
 from tests.support import CASES, copy_case, measure, printed_figures, run_measure
 
-# a case keeps ngspice's output under a name that is not a log; the
-# measurement reads it as run.log in a run folder
-
 QUIET = 0.2e-3
 ARGUMENTS = ("--quiet", "0.2e-3", "--burst", "fast", "1.2e-3", "--burst", "slow", "2.2e-3")
 VFVS = 0.46875

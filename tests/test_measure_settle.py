@@ -9,9 +9,6 @@ import numpy as np
 
 from tests.support import CASES, copy_case, measure, printed_figures, run_measure
 
-# a case keeps ngspice's output under a name that is not a log; the
-# measurement reads it as run.log in a run folder
-
 VDD = 1.8
 FINALS = ("--final", "dc_80h.txt", "--final", "dc_17h.txt")
 
