@@ -14,7 +14,7 @@ VBAT --> divider (36 x 3 MOhm res_xhigh_po) --1/9 or 2/9--> vtap --> comparator 
 VREF --> string (96 units) --> coarse MUX --+                                      |
                            +-> fine taps ---+--> 8 subtractors --> fine MUX --> vfvs --> comparator - --+
 IBIAS --> bias --> comparator, output stage hold timer, cascode gate vcas
-I, J --> chgdet --> output stage reset: vfvs clamped to VSS and VOUT held after power-up, a late VREF or a code change
+I, J --> chgdet --> output stage: vfvs clamped to VSS at power-up, a late VREF and a code change; VOUT low until the hold releases, kept through a code change's blank
 I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ```
 
@@ -81,19 +81,22 @@ over the 63 steps of the extracted core, is given below.
 |---|---|---|---|---|
 | core_steps | at most 3.125 mV | 0.1719 | 0.2522 | 0.1674 |
 
-The typical run (`make`, tt, extracted core) puts the threshold within
-9.2 mV of its ideal value at seven codes: +9.2 mV at (1,7) high, +0.2 mV at
-(4,3) high, -7.3 mV at (8,5) high, -8.2 mV at (8,0) high, +4.7 mV at (1,7)
-low, -1.2 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
+The typical run (`make` on a fresh clone of commit 9e43c7d with an empty
+HOME, tt, extracted core, 8.0 minutes) puts the threshold within 9.2 mV of
+its ideal value at seven codes: +9.1 mV at (1,7) high, +0.2 mV at (4,3)
+high, -7.3 mV at (8,5) high, -8.2 mV at (8,0) high, +4.6 mV at (1,7) low,
+-1.2 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
 against VBAT is `doc/vout_vbat_typical.png`. The datasheet, in `doc/`, gives
 the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
-figure, and so do the parts that are not complete: the code-change
-settling at ss_cold (38 ms against the project's own 10 ms, three attempts
-recorded) and the 30-sample step record, whose sample 24 was voided by an
-ngspice error in the poly resistor model (the other 29 samples meet the
-step limits, smallest step 5.12 mV, schematic).
+figure, and so do the parts that are not complete. The code-change
+settling at ss_cold (38 ms against the project's own 10 ms) is out of
+reach, with the records of three attempts. The 30-sample step record has
+sample 24 voided by an ngspice error in the poly resistor model (the other
+29 samples meet the step limits, smallest step 5.12 mV, schematic). At
+ff_hot the code-change blank did not hold through a change that also
+flips RNG, although VOUT went to its correct new level there.
 
 ## Tools
 
