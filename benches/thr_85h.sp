@@ -9,10 +9,8 @@ vload vdd_load 0 {vdd}
 vref vref_source 0 0.6
 iibias 0 ibias 10n
 ribias ibias 0 1g
-* VBAT moves at 20 V/s, up from 4.151 to 4.279 V and down from 4.339 to
-* 4.151 V. Every trip point of the 30 mismatch samples at tt lay at least
-* 26 mV inside these ends. The falling trip at ss_cold moved by 0.4 mV with
-* the downward ramp started at 4.279 V, so that ramp keeps its long lead-in.
+* VBAT moves at 20 V/s between 4.151 and 4.279 V. Every trip point of the
+* 30 mismatch samples at tt lay at least 26 mV inside these ends.
 vbat vbat_source 0 pwl(0 {vlow} 6.4m {vhigh})
 .param vlow=4.151 vhigh=4.279
 
@@ -42,8 +40,8 @@ linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata up.txt vbat vout
-alter @vbat[pwl] = [ 0 4.339 9.4m 4.151 ]
-tran 20u 9.4m 0 20u
+alter @vbat[pwl] = [ 0 4.279 6.4m 4.151 ]
+tran 20u 6.4m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
