@@ -9,10 +9,8 @@ vload vdd_load 0 {vdd}
 vref vref_source 0 0.6
 iibias 0 ibias 10n
 ribias ibias 0 1g
-* VBAT moves at 20 V/s between 4.151 and 4.279 V. Every trip point of the
-* 30 mismatch samples at tt lay at least 26 mV inside these ends.
-vbat vbat_source 0 pwl(0 {vlow} 6.4m {vhigh})
-.param vlow=4.151 vhigh=4.279
+vbat vbat_source 0 pwl(0 {vlow} 12m {vhigh})
+.param vlow=4.099 vhigh=4.339
 
 * code (8,5) high: I = 111, J = 101, RNG = 1
 vi0 code_i0 0 {vdd}
@@ -35,13 +33,13 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 set wr_vecnames
 set wr_singlescale
 save v(vbat_source) v(vout)
-tran 20u 6.4m 0 20u
+tran 20u 12m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata up.txt vbat vout
-alter @vbat[pwl] = [ 0 4.279 6.4m 4.151 ]
-tran 20u 6.4m 0 20u
+alter @vbat[pwl] = [ 0 4.339 12m 4.099 ]
+tran 20u 12m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)

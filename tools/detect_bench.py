@@ -3,7 +3,7 @@
 # detect_bench.py    VOUT at all 128 settings, the DC sweep cut into pieces
 # ----------------------------------------------------------------------------
 # The detect deck sweeps 256 operating points, and most of them need gmin
-# stepping, about 12 minutes in one ngspice run. Each point has one solution
+# stepping, about 30 minutes in one ngspice run. Each point has one solution
 # (2 steps of overdrive lie outside the hysteresis), so the sweep is cut into
 # PIECES runs of consecutive points, WORKERS of them at a time, and their rows
 # are joined in order before the count of measure.detect.
