@@ -21,59 +21,63 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners. The ext columns come from the fresh-clone CI run (`.ci/run`) of
-commit 4db6e15, in which `signoff run signoff/chitre.toml` simulated the FVS
-core extracted from its layout (capacitance only) and the other blocks as
-schematics. The sch columns come from `make schematic-run` (every block as a
-schematic) on the circuits of commit d458e82, carried over from the table of
-that run: the circuits have not changed since, but the threshold benches
-then used the trapezoidal rule, where they now use gear (ext moved by at
-most 0.23 mV on those rows). The schematic run leaves out the model, logic
-and flow benches. A row with several temperatures shows its worst value, a
-reported row its range, and a row held at the typical corner shows no value
-elsewhere. signoff keeps no value of code_change_settle in the CI run,
-because its ss_cold window gave none; the bench printed 2.69 ms at tt and
-2.56 ms at ff_hot in the same run. The table is written by
-`tools/results_table.py` (`make datasheet`).
+corners, from the fresh-clone CI run (`.ci/run`) of commit 9e43c7d, in
+which `signoff run signoff/chitre.toml` simulated the FVS core extracted
+from its layout (capacitance only) and the other blocks as schematics. That
+run's thr_85h used a ramp of 4.151 to 4.279 V, which has since been
+restored to its earlier span (design runs gave the same thresholds to the
+printed digit with both ramps). The schematic run (`make schematic-run`)
+was not repeated for the present circuits, so no sch columns are given. A
+row with several temperatures shows its worst value, a reported row its
+largest, and a row held at the typical corner shows no value elsewhere.
+signoff keeps no value of code_change_settle in that run, because its
+ss_cold window gave none (VFVS 1.66 mV from its level at the end of the
+(8,0) to low-range window); the bench printed 2.70 ms at tt and 2.56 ms
+at ff_hot. The table is written by `tools/results_table.py`.
 
-| Row | Limit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|
-| step_min | at least 3.125 mV | 6.093 | 6.078 | 6.093 | 6.070 | 6.091 | 6.082 |
-| step_max | at most 9.375 mV | 6.336 | 6.396 | 6.353 | 6.505 | 6.317 | 6.328 |
-| threshold_high | 4184 to 4254 mV | 4211.4 | 4211.4 | 4212.2 | 4212.2 | 4210.4 | 4209.6 |
-| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.8 | 1799.0 | 1799.0 | 1798.6 | 1797.8 |
-| mismatch | at most 25 mV | 10.60 | 8.541 | no value | no value | no value | no value |
-| mismatch_stretch | at most 14 mV (stretch) | 10.60 | 8.541 | no value | no value | no value | no value |
-| hysteresis_high | reported | 33.20 | 33.20 | 34.00 | 34.00 | 34.40 | 34.40 |
-| hysteresis_low | reported | 19.60 | 19.60 | 20.80 | 20.74 | 20.00 | 20.00 |
-| delay_rise_high | at most 200 us | 105.3 | 105.3 | 116.0 | 116.0 | 95.52 | 95.68 |
-| delay_fall_high | at most 200 us | 97.01 | 96.57 | 110.0 | 108.9 | 85.07 | 84.94 |
-| delay_rise_low | at most 200 us | 96.50 | 96.46 | 107.2 | 107.5 | 86.88 | 86.75 |
-| delay_fall_low | at most 200 us | 89.93 | 89.92 | 103.0 | 102.9 | 78.02 | 77.72 |
-| startup | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
-| ready | at most 10 ms | 3.389 | 3.389 | 4.029 | 4.029 | 2.873 | 2.872 |
-| idd | at most 250 nA | 42.89 | 42.89 | no value | no value | no value | no value |
-| idd_stretch | at most 120 nA (stretch) | 42.89 | 42.89 | no value | no value | no value | no value |
-| ivbat | at most 50 nA | 38.86 | 38.86 | no value | no value | no value | no value |
-| function_typical | at most 0 | 0 | 0 | no value | no value | no value | no value |
-| function | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | no value | 0.9870 | no value | 0.8690 | no value | 1.040 |
-| logic_bench | at most 0 | no value | 0 | no value | no value | no value | no value |
-| logic_reset | at most 0 | no value | 0 | no value | no value | no value | no value |
-| flow_violations | at most 0 | no value | 0 | no value | no value | no value | no value |
-| slack_slow | at least 0 ns | no value | 3.163 | no value | no value | no value | no value |
-| slack_fast | at least 0 ns | no value | 4.319 | no value | no value | no value | no value |
-| vfvs_error | at most 2 mV | 1.245 | 1.174 | 1.347 | 1.302 | 1.170 | 1.115 |
-| code_change_settle | at most 10 ms | 2.609 | no value | 38.08 | no value | 2.485 | no value |
-| startup_vref_late | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
-| startup_no_ibias | at most 0.2 V | 0.0063 | 0.0063 | 0.0093 | 0.0093 | 0.0040 | 0.0043 |
-| startup_slow | at most 0.2 V | 0.0010 | 0.0010 | 0.0053 | 0.0053 | 0.0011 | 0.0011 |
-| release_level | reported | 1.409 | 1.409 | 1.555 | 1.555 | 1.287 | 1.287 |
-| unpowered_vdd | reported | 0 | 0.0000 | 0 | -0.0000 | 0 | -0.0000 |
+| Row | Limit | tt ext | ss_cold ext | ff_hot ext |
+|---|---|---|---|---|
+| step_min | at least 3.125 mV | 6.078 | 6.070 | 6.082 |
+| step_max | at most 9.375 mV | 6.396 | 6.505 | 6.328 |
+| threshold_high | 4184 to 4254 mV | 4211.6 | 4212.0 | 4209.8 |
+| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.0 | 1797.8 |
+| mismatch | at most 25 mV | 10.16 | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 10.16 | no value | no value |
+| hysteresis_high | reported | 33.60 | 36.00 | 35.60 |
+| hysteresis_low | reported | 20.40 | 22.80 | 20.80 |
+| delay_rise_high | at most 200 us | 105.8 | 116.3 | 95.99 |
+| delay_fall_high | at most 200 us | 98.68 | 110.2 | 87.00 |
+| delay_rise_low | at most 200 us | 96.61 | 107.6 | 86.67 |
+| delay_fall_low | at most 200 us | 92.50 | 101.8 | 79.20 |
+| startup | at most 0.2 V | 0.0109 | 0.0173 | 0.0071 |
+| ready | at most 10 ms | 3.623 | 4.340 | 3.066 |
+| idd | at most 250 nA | 42.94 | no value | no value |
+| idd_stretch | at most 120 nA (stretch) | 42.94 | no value | no value |
+| ivbat | at most 50 nA | 38.86 | no value | no value |
+| function_typical | at most 0 | 0 | no value | no value |
+| function | at most 0 | 0 | 0 | 0 |
+| model_agreement | at most 10 mV | 0.7130 | 0.6210 | 1.236 |
+| logic_bench | at most 0 | 0 | no value | no value |
+| logic_reset | at most 0 | 0 | no value | no value |
+| flow_violations | at most 0 | 0 | no value | no value |
+| slack_slow | at least 0 ns | 3.163 | no value | no value |
+| slack_fast | at least 0 ns | 4.319 | no value | no value |
+| vfvs_error | at most 2 mV | 1.174 | 1.303 | 1.115 |
+| code_change_settle | at most 10 ms | no value | no value | no value |
+| code_change_vout_high | at most 0.2 V | 0.0007 | 0.0005 | 0.0008 |
+| code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0005 |
+| startup_vref_late | at most 0.2 V | 0.0111 | 0.0171 | 0.0070 |
+| startup_no_ibias | at most 0.2 V | 0.0109 | 0.0173 | 0.0071 |
+| startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
+| release_level | reported | 1.409 | 1.555 | 1.287 |
+| unpowered_vdd | reported | 0.0000 | -0.0000 | 0.0000 |
+| supply_ripple | at most 0 | 0 | 0 | 0 |
+| ripple_vfvs_swing | reported | 1.460 | 1.420 | 0.5302 |
+| ripple_vfvs_shift | reported | 0.0015 | -0.0108 | -0.0009 |
 
 The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
 passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
-an LVS match, 139,220 um2 (396.6 x 351.0 um), and the planted layout fault
+an LVS match, 139,750 um2, and the planted layout fault
 caught by LVS. Its row, the largest distance of a VFVS step from 6.25 mV
 over the 63 steps of the extracted core, is given below.
 
@@ -113,12 +117,21 @@ on the open list `signoff/pending`.
     make layout       # draw the FVS core into build/gds/fvs_core.gds (layout/fvs_core.py with the kit's Magic device generators)
     make test         # what CI runs: unit tests, signoff run signoff/chitre.toml, then signoff run signoff/fvs_core.toml
 
-On 8 cores the fresh-clone `.ci/run` of commit 9584e15 took 31.0 minutes
-with the machine to itself, that of commit 4db6e15 64.7 minutes while a
-mismatch run shared the machine, and a timing run of `make test` on commit
-9e15a19 52.5 minutes. The aim of 30 minutes is not met: the time is set by
-throughput, and every code change of the 64-code sweeps needs gmin stepping
-(design failures, note 24).
+The fresh-clone `.ci/run` of commit 9e43c7d on 8 cores, with an empty HOME,
+took 86.9 minutes and 29,185 CPU-seconds (486 CPU-minutes, user and system
+time of `/usr/bin/time -v`), while a `make` run and design runs shared the
+machine for part of it. That is far over the aims of 30 minutes on 8 cores
+and 180 CPU-minutes, which are not met. The sweep benches now decode their
+codes with half a step of margin, which cut a 64-code step sweep from 433
+to 145 CPU-seconds at tt, but the new supply_ripple bench (about 17
+CPU-minutes a corner, its 1 MHz burst alone) and code_change_vout bench
+(about 10 CPU-minutes a corner) outweigh the saving. In that run
+`signoff/fvs_core.toml` ended SIGNOFF PASS, while `signoff/chitre.toml`
+ended SIGNOFF FAIL because the two planted faults on threshold_high gave
+no value: a narrowed ramp of thr_85h no longer reached the faulted
+thresholds. The ramp was restored to its earlier span (commit 75e87c5),
+and the faults alone were then rerun with `signoff run
+signoff/chitre.toml --only faults`.
 
 `make` writes the plot to `doc/vout_vbat_typical.png` (generated by
 `tools/typical.py`). It first installs, with pip, whichever of NumPy, gdstk
