@@ -141,7 +141,7 @@ open list ``signoff/pending``.
    * - D1
      - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine, because the sweep benches decode their codes with ``floor()`` of arguments that land exactly on integers, so gmin stepping converges at a wrong code and falls back to slow true stepping
      - serious
-     - Every decode has half a step of margin and the sweep decks set ``noopiter gminfactor=100``; the (8,5) threshold ramps span 4.151 to 4.279 V. The sweep figures are unchanged to 3 uV (fvs_steps, core_steps, detect and the 30 threshold samples at tt, step and threshold rows at every corner, extracted core)
+     - Every decode has half a step of margin and the sweep decks set ``noopiter gminfactor=100``. The sweep figures are unchanged to 3 uV (fvs_steps, core_steps, detect and the 30 threshold samples at tt, step and threshold rows at every corner, extracted core)
      - decode test in the unit tests (every pin level at every point, with 1 nV of error either way); CPU of the fresh-clone CI run in the README
    * - D2
      - VOUT is forced low for the hold timer at every change of I or J

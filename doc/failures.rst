@@ -255,3 +255,11 @@ Each failure met while designing, with its cause and fix.
     with the comparator output still low. Fix: the bench integrates with
     gear, as the threshold benches do, and then met both rows at ff_hot
     (0.6 and 0.04 mV).
+31. **Planted faults gave no value with a narrowed ramp.** To save CPU,
+    thr_85h ramped only from 4.151 to 4.279 V. The faults
+    divider_unit_short and fine_tap_off_by_one move the (8,5) threshold to
+    about 4.27 to 4.28 V, where VOUT no longer crossed half VDD within
+    the ramp, so their reruns printed no threshold and signoff counted no
+    catch (fresh-clone CI run of commit 9e43c7d). Fix: the ramp has its
+    earlier span again, and the fault reruns then gave 4265.4 to 4282.2 mV
+    against the limit of 4254 mV.
