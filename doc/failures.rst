@@ -263,3 +263,11 @@ Each failure met while designing, with its cause and fix.
     catch (fresh-clone CI run of commit 9e43c7d). Fix: the ramp has its
     earlier span again, and the fault reruns then gave 4265.4 to 4282.2 mV
     against the limit of 4254 mV.
+32. **VOUT turned at the start of a blank.** The first blank cut the
+    Schmitt stage only once the blank capacitor had fallen through an
+    inverter's threshold. The reference clamp pulls vfvs low at the change
+    pulse, so the comparator could turn first, and VOUT rose 38 us after a
+    change at ss_cold with VBAT one step below both thresholds
+    (code_change_vout design run, extracted core, 100 us step limit).
+    Fix: the change pulse itself cuts the stage through a NOR with the
+    blank, and the row was then met at every corner (0.3 to 0.5 mV).

@@ -123,8 +123,8 @@ time of `/usr/bin/time -v`), while a `make` run and design runs shared the
 machine for part of it. That is far over the aims of 30 minutes on 8 cores
 and 180 CPU-minutes, which are not met. The sweep benches now decode their
 codes with half a step of margin, which cut a 64-code step sweep from 433
-to 145 CPU-seconds at tt, but the new supply_ripple bench (about 17
-CPU-minutes a corner, its 1 MHz burst alone) and code_change_vout bench
+to 145 CPU-seconds at tt (fvs_steps design runs, extracted core), but the new supply_ripple bench (about 17
+CPU-minutes a corner in design runs, its 1 MHz burst alone) and code_change_vout bench
 (about 10 CPU-minutes a corner) outweigh the saving. In that run
 `signoff/fvs_core.toml` ended SIGNOFF PASS, while `signoff/chitre.toml`
 ended SIGNOFF FAIL because the two planted faults on threshold_high gave
