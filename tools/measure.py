@@ -313,12 +313,7 @@ def late_average(time, current, what):
     require_samples(time, current)
     require_rising(f"{what} time", time)
 
-    middle = (time[0] + time[-1]) / 2
-    keep = time > middle
-    window_time = np.concatenate(([middle], time[keep]))
-    window_current = np.concatenate(([np.interp(middle, time, current)], current[keep]))
-    area = np.sum(np.diff(window_time) * (window_current[1:] + window_current[:-1]) / 2)
-    return float(area / (time[-1] - middle))
+    return window_mean(time, current, (time[0] + time[-1]) / 2, time[-1])
 
 
 def currents(low, high, vbat_pin):
