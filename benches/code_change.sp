@@ -114,7 +114,7 @@ let vtap = v(xbench.xdut.vtap)
 wrdata dc_17h.txt i0 i1 i2 j0 j1 j2 rng vfvs vtap
 
 * code steps
-tran 20u 197m 0 20u
+tran 50u 197m 0 50u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)

@@ -14,7 +14,7 @@ vload vdd_load 0 {vdd}
 vref vref_source 0 0.6
 iibias 0 ibias 10n
 ribias ibias 0 1g
-vbat vbat_source 0 pwl(0 1.70 10m 1.90)
+vbat vbat_source 0 pwl(0 1.74 6m 1.86)
 
 * code (6,0) low: I = 101, J = 000, RNG = 0
 vi0 code_i0 0 {vdd}
@@ -33,14 +33,15 @@ set wr_vecnames
 set wr_singlescale
 save v(vbat_source) v(vout)
 
-* static trip points
-tran 20u 10m 0 20u
+* static trip points, in a window about 50 mV wider on each side than the
+* trips of every corner (1.79 and 1.81 V at tt); a trip outside it fails the measure
+tran 20u 6m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata dc_up.txt vbat vout
-alter @vbat[pwl] = [ 0 1.90 10m 1.70 ]
-tran 20u 10m 0 20u
+alter @vbat[pwl] = [ 0 1.86 6m 1.74 ]
+tran 20u 6m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
@@ -49,8 +50,9 @@ wrdata dc_down.txt vbat vout
 * 1 V/ms from 0 V to 5.0 V and back to 1.0 V
 alter @vbat[pwl] = [ 0 0 50u 0 5.05m 5.0 5.25m 5.0 9.25m 1.0 ]
 * The raw points are kept, so VOUT's edge is resolved by the simulator's
-* own steps. A 2 us limit agreed with 1 us to 0.1 us at half the run time.
-tran 1u 9.25m 0 2u
+* own steps. A 10 us limit agreed with 2 us to 0.35 us at tt (delay benches
+* run by hand on the extracted core), in a third less time.
+tran 1u 9.25m 0 10u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata tran.txt vbat vout

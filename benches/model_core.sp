@@ -54,8 +54,10 @@ xcore vref 0 vdd vcas
 xbias ibias vdd 0 vbn vbp vcas bias
 
 * Newton from the previous point does not converge at a new code, so each
-* point goes straight to gmin stepping, in steps of 100.
-.option noopiter gminfactor=100
+* point goes straight to gmin stepping, in steps of 100, with up to 1000
+* Newton iterations a step (itl2): with the default of 50, eight points of
+* the detect deck took 2.3 times as long at tt, with the same levels.
+.option noopiter gminfactor=100 itl2=1000
 
 .control
 set wr_vecnames

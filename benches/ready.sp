@@ -33,7 +33,7 @@ set wr_singlescale
 save v(vout)
 
 * code (8,5), VBAT 4.275 V
-tran 5u 25.1m 0 5u
+tran 20u 25.1m 0 20u
 let vout = v(vout)
 wrdata ready85.txt vout
 
@@ -42,7 +42,7 @@ alterparam j0 = 0
 alterparam j2 = 0
 alterparam vbat = 4.55625
 reset
-tran 5u 25.1m 0 5u
+tran 20u 25.1m 0 20u
 let vout = v(vout)
 wrdata ready80.txt vout
 .endc

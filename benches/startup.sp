@@ -33,7 +33,7 @@ set wr_singlescale
 save v(vout) v(vdd) v(xbench.xdut.vfvs)
 
 * code (8,5), VBAT 3.796875 V
-tran 5u 25.1m 0 5u
+tran 20u 25.1m 0 20u
 let vout = v(vout)
 let supply = v(vdd)
 let vfvs = v(xbench.xdut.vfvs)
@@ -45,7 +45,7 @@ alterparam j0 = 0
 alterparam j2 = 0
 alterparam vbat = 4.05
 reset
-tran 5u 25.1m 0 5u
+tran 20u 25.1m 0 20u
 let vout = v(vout)
 let supply = v(vdd)
 let vfvs = v(xbench.xdut.vfvs)

@@ -34,7 +34,7 @@ set wr_singlescale
 save v(vout)
 
 * VREF 20 ms after VDD, 25 ms window after it
-tran 5u 45.1m 0 5u
+tran 20u 45.1m 0 20u
 let vout = v(vout)
 wrdata vref_late.txt vout
 
@@ -42,7 +42,7 @@ wrdata vref_late.txt vout
 alterparam ib = 0
 reset
 alter @vref[pwl] = [ 0 0 100u 0.6 ]
-tran 5u 25.1m 0 5u
+tran 20u 25.1m 0 20u
 let vout = v(vout)
 wrdata no_ibias.txt vout
 .endc

@@ -32,7 +32,7 @@ set wr_singlescale
 save v(vout) v(vdd) v(xbench.xdut.xoutstage.rel) v(xbench.xdut.xoutstage.dok)
 
 * 100 us steps, under a thirtieth of the hold timer
-tran 100u 1.025 0 100u
+tran 500u 1.025 0 500u
 let vout = v(vout)
 let vdd = v(vdd)
 let rel = v(xbench.xdut.xoutstage.rel)

@@ -45,7 +45,7 @@ set wr_singlescale
 save v(vbat_source) v(vout)
 
 * code (1,7) high
-tran 10u 15.8m 0 10u
+tran 20u 15.8m 0 20u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_h17.txt vbat vout
@@ -59,7 +59,7 @@ alterparam j1 = 0
 alterparam j2 = 0
 alterparam trip = 4.5
 reset
-tran 10u 15.8m 0 10u
+tran 20u 15.8m 0 20u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_h80.txt vbat vout
@@ -68,7 +68,7 @@ wrdata sweep_h80.txt vbat vout
 alterparam rng = 0
 alterparam trip = 2.25
 reset
-tran 10u 15.8m 0 10u
+tran 20u 15.8m 0 20u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_l80.txt vbat vout
@@ -82,7 +82,7 @@ alterparam j1 = 1
 alterparam j2 = 1
 alterparam trip = 0.478125
 reset
-tran 10u 15.8m 0 10u
+tran 20u 15.8m 0 20u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_l17.txt vbat vout

@@ -1,16 +1,18 @@
 # ----------------------------------------------------------------------------
-# test_measure_ripple.py    Tests of the supply ripple measurement
+# test_measure_ripple.py    Tests of the supply ripple measurement and bench
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import os
+import shutil
+import tempfile
 import unittest
 
 import numpy as np
 
-from tests.support import CASES, copy_case, measure, printed_figures, run_measure
+from tests.support import ROOT, measure
 
 QUIET = 0.2e-3
-ARGUMENTS = ("--quiet", "0.2e-3", "--burst", "fast", "1.2e-3", "--burst", "slow", "2.2e-3")
 VFVS = 0.46875
 
 
@@ -102,26 +104,66 @@ class Bursts(unittest.TestCase):
             measure.ripple_bursts({})
 
 
+class Side(unittest.TestCase):
+
+    def test_each_side_wants_its_own_level(self):
+        time, vdd, vout_low, vout_high, vfvs, _ = waves()
+        below = measure.ripple_side(time, vdd, vout_low, vfvs, QUIET, 1.2e-3, above=False)
+        above = measure.ripple_side(time, vdd, vout_high, vfvs, QUIET, 1.2e-3, above=True)
+        self.assertEqual((below["vout_errors"], above["vout_errors"]), (0, 0))
+        wrong_low = measure.ripple_side(time, vdd, vout_high, vfvs, QUIET, 1.2e-3, above=False)
+        wrong_high = measure.ripple_side(time, vdd, vout_low, vfvs, QUIET, 1.2e-3, above=True)
+        self.assertEqual((wrong_low["vout_errors"], wrong_high["vout_errors"]), (1, 1))
+
+    def test_sides_in_both_orders(self):
+        small = {"vout_errors": 1, "vfvs_pp_mv": 2.0, "vfvs_shift_mv": -4.0}
+        large = {"vout_errors": 2, "vfvs_pp_mv": 20.0, "vfvs_shift_mv": 0.3}
+        for order in ([small, large], [large, small]):
+            figures = measure.ripple_sides(order)
+            self.assertEqual(figures["vout_errors"], 3)
+            self.assertEqual(figures["vfvs_pp_mv"], 20.0)
+            self.assertEqual(figures["vfvs_shift_mv"], -4.0)
+
+    def test_no_side(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.ripple_sides([])
+
+
 # ============================================================================
-# Command line
+# The bench's two runs
 # ============================================================================
 
-class CommandLine(unittest.TestCase):
+SCRIPT = os.path.join(ROOT, "tools", "ripple_bench.py")
+specification = importlib.util.spec_from_file_location("ripple_bench", SCRIPT)
+ripple_bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(ripple_bench)
 
-    def copy_of(self, name):
-        return copy_case(self, name)
+BURSTS = (("fast", 1.2e-3), ("slow", 2.2e-3))
 
-    def run_case(self, name, *arguments):
-        return run_measure(self.copy_of(name), "ripple", *arguments)
 
-    def failed(self, result):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertEqual(result.stdout, "")
+class Bench(unittest.TestCase):
+    """ripple_bench.figures on tables written as the deck writes them, with
+    each side on its own time base."""
+
+    def write_runs(self, high_edge=False):
+        works = {}
+        for side, step in (("low", 2.5e-6), ("high", 2.0e-6)):
+            folder = tempfile.mkdtemp()
+            self.addCleanup(shutil.rmtree, folder)
+            for burst, stop, swing, shift in (("fast", 1.2e-3, 19e-3, 0.8e-3),
+                                              ("slow", 2.2e-3, 20e-3, 2.3e-3)):
+                time, vdd, vout_low, vout_high, vfvs, _ = waves(stop, swing=swing, shift=shift,
+                                                                step=step)
+                vout = vout_low if side == "low" else vout_high
+                if high_edge and side == "high" and burst == "slow":
+                    vout = np.where(time > 1.5e-3, 0.0, vout)
+                write_table(os.path.join(folder, f"{burst}.txt"),
+                            ["time", "vdd", "vout", "vfvs"], time, vdd, vout, vfvs)
+            works[side] = folder
+        return works
 
     def test_known_answer(self):
-        result = self.run_case("ripple_known", *ARGUMENTS)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = printed_figures(result.stdout)
+        figures = ripple_bench.figures(self.write_runs(), QUIET, BURSTS)
         self.assertEqual(figures["vout_errors"], 0)
         self.assertAlmostEqual(figures["vfvs_pp_fast_mv"], 19.8, delta=0.1)
         self.assertAlmostEqual(figures["vfvs_pp_slow_mv"], 22.3, delta=0.1)
@@ -129,30 +171,36 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(figures["vfvs_pp_mv"], 22.3, delta=0.1)
         self.assertAlmostEqual(figures["vfvs_shift_mv"], 2.3, delta=0.02)
 
-    def test_transient_op_fallback_fails(self):
-        self.failed(self.run_case("ripple_fallback", *ARGUMENTS))
+    def test_edge_on_one_side(self):
+        figures = ripple_bench.figures(self.write_runs(high_edge=True), QUIET, BURSTS)
+        self.assertEqual(figures["vout_errors_slow"], 1)
+        self.assertEqual(figures["vout_errors_fast"], 0)
+        self.assertEqual(figures["vout_errors"], 1)
 
-    def test_garbled_data_fails(self):
-        self.failed(self.run_case("ripple_garbled", *ARGUMENTS))
+    def test_missing_table_fails(self):
+        works = self.write_runs()
+        os.remove(os.path.join(works["high"], "slow.txt"))
+        with self.assertRaises(ripple_bench.MeasureError):
+            ripple_bench.figures(works, QUIET, BURSTS)
 
-    def test_missing_data_fails(self):
-        folder = self.copy_of("ripple_known")
-        os.remove(os.path.join(folder, "slow.txt"))
-        self.failed(run_measure(folder, "ripple", *ARGUMENTS))
-
-    def test_missing_log_fails(self):
-        folder = self.copy_of("ripple_known")
-        os.remove(os.path.join(folder, "run.log"))
-        self.failed(run_measure(folder, "ripple", *ARGUMENTS))
-
-    def test_missing_burst_times_fail(self):
-        self.failed(self.run_case("ripple_known", "--quiet", "0.2e-3"))
+    def test_garbled_table_fails(self):
+        works = self.write_runs()
+        path = os.path.join(works["low"], "fast.txt")
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        lines[200] = lines[200].replace("e-0", "x-0", 1)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        with self.assertRaises(ripple_bench.MeasureError):
+            ripple_bench.figures(works, QUIET, BURSTS)
 
     def test_burst_end_past_the_data_fails(self):
-        self.failed(self.run_case("ripple_known", "--quiet", "0.2e-3", "--burst", "slow", "3.2e-3"))
+        with self.assertRaises(ripple_bench.MeasureError):
+            ripple_bench.figures(self.write_runs(), QUIET, (("slow", 3.2e-3),))
 
-    def test_same_burst_twice_fails(self):
-        self.failed(self.run_case("ripple_known", *ARGUMENTS, "--burst", "fast", "1.2e-3"))
+    def test_transient_op_fallback_fails(self):
+        with self.assertRaises(ripple_bench.RunError):
+            ripple_bench.spice_run.check_log("ripple_low", "Note: Transient op started\n")
 
 
 if __name__ == "__main__":

@@ -352,42 +352,54 @@ def window_mean(time, values, start, stop):
     return float(area / (stop - start))
 
 
-def ripple(time, vdd, vout_low, vout_high, vfvs_low, vfvs_high, quiet, stop):
-    """VOUT errors and VFVS disturbance under one burst of VDD ripple.
+def ripple_side(time, vdd, vout, vfvs, quiet, stop, above):
+    """VOUT errors and VFVS disturbance of one detector under one burst of
+    VDD ripple.
 
-    The burst runs from QUIET to STOP seconds. The detector with VBAT below
-    its threshold must hold VOUT low and the one above must hold it high from
-    the first sample on; a start at the wrong level and every crossing of
-    VDD/2 count one error each. VFVS is judged within the burst: its
-    peak-to-peak swing, and the shift of its mean over the burst's second
+    The burst runs from QUIET to STOP seconds. VBAT lies above the
+    detector's threshold when ABOVE is true, so VOUT must be high from the
+    first sample on, and low otherwise; a start at the wrong level and every
+    crossing of VDD/2 count one error each. VFVS is judged within the burst:
+    its peak-to-peak swing, and the shift of its mean over the burst's second
     half from its mean over the second half of the quiet start, in mV.
     """
-    time = np.asarray(time, dtype=float)
-    vdd, vout_low, vout_high, vfvs_low, vfvs_high = (
-        np.asarray(wave, dtype=float) for wave in (vdd, vout_low, vout_high, vfvs_low, vfvs_high))
-    require_samples(time, vdd, vout_low, vout_high, vfvs_low, vfvs_high)
+    time, vdd, vout, vfvs = (np.asarray(wave, dtype=float) for wave in (time, vdd, vout, vfvs))
+    require_samples(time, vdd, vout, vfvs)
     require_rising("time", time)
     if not time[0] < quiet < stop:
         raise MeasureError("the burst must start after the first sample and end after it starts")
     if time[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"run ends at {time[-1]:.6g} s, before the burst ends at {stop:.6g} s")
 
-    errors = int(vout_low[0] >= vdd[0] / 2) + int(vout_high[0] <= vdd[0] / 2)
-    for vout in (vout_low, vout_high):
-        errors += len(crossings(vout - vdd / 2, 0.0)[0])
+    high = vout[0] > vdd[0] / 2
+    errors = int(high != bool(above) or vout[0] == vdd[0] / 2)
+    errors += len(crossings(vout - vdd / 2, 0.0)[0])
 
     inside = (time >= quiet) & (time <= stop)
     if inside.sum() < 2:
         raise MeasureError("fewer than two samples in the burst")
-    swings, shifts = [], []
-    for vfvs in (vfvs_low, vfvs_high):
-        swings.append((vfvs[inside].max() - vfvs[inside].min()) * 1e3)
-        before = window_mean(time, vfvs, quiet / 2, quiet)
-        during = window_mean(time, vfvs, (quiet + stop) / 2, stop)
-        shifts.append((during - before) * 1e3)
+    before = window_mean(time, vfvs, quiet / 2, quiet)
+    during = window_mean(time, vfvs, (quiet + stop) / 2, stop)
     return {"vout_errors": errors,
-            "vfvs_pp_mv": float(max(swings)),
-            "vfvs_shift_mv": float(max(shifts, key=abs))}
+            "vfvs_pp_mv": float((vfvs[inside].max() - vfvs[inside].min()) * 1e3),
+            "vfvs_shift_mv": float((during - before) * 1e3)}
+
+
+def ripple_sides(sides):
+    """One burst's figures over the detectors of both sides: the errors
+    summed, the largest swing and the largest shift in size."""
+    if not sides:
+        raise MeasureError("no detector given")
+    return {"vout_errors": sum(side["vout_errors"] for side in sides),
+            "vfvs_pp_mv": max(side["vfvs_pp_mv"] for side in sides),
+            "vfvs_shift_mv": max((side["vfvs_shift_mv"] for side in sides), key=abs)}
+
+
+def ripple(time, vdd, vout_low, vout_high, vfvs_low, vfvs_high, quiet, stop):
+    """ripple_side of the detector below (VBAT under its threshold) and the
+    one above, on one time base, joined by ripple_sides."""
+    return ripple_sides([ripple_side(time, vdd, vout_low, vfvs_low, quiet, stop, above=False),
+                         ripple_side(time, vdd, vout_high, vfvs_high, quiet, stop, above=True)])
 
 
 def ripple_bursts(results):
@@ -783,24 +795,6 @@ def run_settle(directory, vdd, options):
     return settle(columns[0], columns[1:1 + len(CODE_PINS)], nodes, finals, vdd)
 
 
-def run_ripple(directory, vdd, options):
-    converged(read_log(directory))
-    if not options.bursts:
-        raise MeasureError("no burst given")
-    results = {}
-    for name, stop in options.bursts:
-        if name in results:
-            raise MeasureError(f"burst {name} given twice")
-        try:
-            stop = float(stop)
-        except ValueError:
-            raise MeasureError(f"burst {name}: end '{stop}' is not a number") from None
-        columns = load(directory, f"{name}.txt",
-                       ["time", "vdd", "vout_low", "vout_high", "vfvs_low", "vfvs_high"])
-        results[name] = ripple(*columns, options.quiet, stop)
-    return ripple_bursts(results)
-
-
 KINDS = {
     "steps":     run_steps,
     "thr":       run_thr,
@@ -813,7 +807,6 @@ KINDS = {
     "sweep":     run_sweep,
     "settle":    run_settle,
     "core_steps": run_core_steps,
-    "ripple":     run_ripple,
     "hold":       run_hold,
 }
 
@@ -845,12 +838,6 @@ def parse_arguments(argv):
         if kind == "release":
             sub.add_argument("--file", dest="files", action="append", metavar="FILE",
                              help="data file with time, vdd and the node")
-        if kind == "ripple":
-            sub.add_argument("--quiet", type=float, required=True,
-                             help="end of the quiet start, in s")
-            sub.add_argument("--burst", dest="bursts", nargs=2, action="append",
-                             metavar=("NAME", "END"),
-                             help="burst in NAME.txt ending at END s, repeatable")
         if kind == "settle":
             sub.add_argument("--file", dest="transient", default="tran.txt", metavar="FILE",
                              help="transient with the code pins and nodes (default tran.txt)")
