@@ -35,10 +35,12 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
 * Newton from the previous point does not converge at a new code, so each
-* point goes straight to gmin stepping, in steps of 100, with up to 1000
-* Newton iterations a step (itl2): with the default of 50, eight points of
-* the detect deck took 2.3 times as long at tt, with the same levels.
-.option noopiter gminfactor=100 itl2=1000
+* point goes straight to gmin stepping, in steps of 100. The Newton limit
+* of a gmin step (itl2) stays at its default of 50 here: with 1000 the
+* sweep at ff_hot and -40 C ran past its 30-minute limit in CI, and with
+* 200 the sweep at ss_cold and 85 C had done 17 of its 64 codes after
+* 8.5 minutes (design run, extracted core).
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames

@@ -212,7 +212,13 @@ run named in Section 4 (extracted core).
   0.23 ms after the change, where the blank lasts 29.7 ms at tt and
   33.5 ms at ss_cold (code_change_vout design runs, extracted core). VOUT
   went to its correct new level, and the bench's two rows are met at every
-  corner, but the cause was not found.
+  corner, but the cause was not found. The keeper's state at ff_hot also
+  depends on the simulator: with the KLU solver, or with a 50 us step
+  limit in place of the bench's 20 us, VOUT rose about 30 us after the
+  change from (1,7) to (8,0) high with VBAT one step below both
+  thresholds and stayed high through the blank (1.98 V; code_change_vout
+  design runs, extracted core). Until the cause is found, VOUT during a
+  blank at the fast corner and 85 C is not guaranteed.
 * The supply_ripple bench drives one ripple pattern (1.70 V with 30 mV at
   1 MHz for 1 ms, then 70 mV at 10 kHz for 2 ms, each burst from the
   operating point) at code (8,5) high only.
