@@ -21,19 +21,16 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit 9e43c7d, in
+corners, from the fresh-clone CI run (`.ci/run`) of commit 6ade064, in
 which `signoff run signoff/chitre.toml` simulated the FVS core extracted
-from its layout (capacitance only) and the other blocks as schematics. That
-run's thr_85h used a ramp of 4.151 to 4.279 V, which has since been
-restored to its earlier span (design runs gave the same thresholds to the
-printed digit with both ramps). The schematic run (`make schematic-run`)
-was not repeated for the present circuits, so no sch columns are given. A
-row with several temperatures shows its worst value, a reported row its
-largest, and a row held at the typical corner shows no value elsewhere.
-signoff keeps no value of code_change_settle in that run, because its
-ss_cold window gave none (VFVS 1.66 mV from its level at the end of the
-(8,0) to low-range window); the bench printed 2.70 ms at tt and 2.56 ms
-at ff_hot. The table is written by `tools/results_table.py`.
+from its layout (capacitance only) and the other blocks as schematics. The
+schematic run (`make schematic-run`) was not repeated for the present
+circuits, so no sch columns are given. A row with several temperatures
+shows its worst value, a reported row its largest, and a row held at the
+typical corner shows no value elsewhere. signoff keeps no value of
+code_change_settle in that run, because its ss_cold window gave none
+(VFVS 1.65 mV from its level at the end of the (8,0) to low-range
+window); the bench printed 2.68 ms at tt and 2.56 ms at ff_hot. The table is written by `tools/results_table.py`.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
@@ -45,18 +42,18 @@ at ff_hot. The table is written by `tools/results_table.py`.
 | mismatch_stretch | at most 14 mV (stretch) | 10.16 | no value | no value |
 | hysteresis_high | reported | 33.60 | 36.00 | 35.60 |
 | hysteresis_low | reported | 20.40 | 22.80 | 20.80 |
-| delay_rise_high | at most 200 us | 105.8 | 116.3 | 95.99 |
-| delay_fall_high | at most 200 us | 98.68 | 110.2 | 87.00 |
-| delay_rise_low | at most 200 us | 96.61 | 107.6 | 86.67 |
-| delay_fall_low | at most 200 us | 92.50 | 101.8 | 79.20 |
-| startup | at most 0.2 V | 0.0109 | 0.0173 | 0.0071 |
-| ready | at most 10 ms | 3.623 | 4.340 | 3.066 |
+| delay_rise_high | at most 200 us | 105.9 | 116.5 | 96.03 |
+| delay_fall_high | at most 200 us | 98.82 | 110.0 | 86.98 |
+| delay_rise_low | at most 200 us | 95.86 | 107.6 | 86.51 |
+| delay_fall_low | at most 200 us | 91.78 | 102.7 | 79.17 |
+| startup | at most 0.2 V | 0.0118 | 0.0170 | 0.0065 |
+| ready | at most 10 ms | 3.622 | 4.338 | 3.066 |
 | idd | at most 250 nA | 42.94 | no value | no value |
 | idd_stretch | at most 120 nA (stretch) | 42.94 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
 | function_typical | at most 0 | 0 | no value | no value |
 | function | at most 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | 0.7130 | 0.6210 | 1.236 |
+| model_agreement | at most 10 mV | 0.7280 | 0.6600 | 1.238 |
 | logic_bench | at most 0 | 0 | no value | no value |
 | logic_reset | at most 0 | 0 | no value | no value |
 | flow_violations | at most 0 | 0 | no value | no value |
@@ -66,14 +63,14 @@ at ff_hot. The table is written by `tools/results_table.py`.
 | code_change_settle | at most 10 ms | no value | no value | no value |
 | code_change_vout_high | at most 0.2 V | 0.0007 | 0.0005 | 0.0008 |
 | code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0005 |
-| startup_vref_late | at most 0.2 V | 0.0111 | 0.0171 | 0.0070 |
-| startup_no_ibias | at most 0.2 V | 0.0109 | 0.0173 | 0.0071 |
+| startup_vref_late | at most 0.2 V | 0.0116 | 0.0165 | 0.0064 |
+| startup_no_ibias | at most 0.2 V | 0.0097 | 0.0170 | 0.0065 |
 | startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
 | release_level | reported | 1.409 | 1.555 | 1.287 |
 | unpowered_vdd | reported | 0.0000 | -0.0000 | 0.0000 |
 | supply_ripple | at most 0 | 0 | 0 | 0 |
-| ripple_vfvs_swing | reported | 1.460 | 1.420 | 0.5302 |
-| ripple_vfvs_shift | reported | 0.0015 | -0.0108 | -0.0009 |
+| ripple_vfvs_swing | reported | 1.460 | 1.421 | 0.5328 |
+| ripple_vfvs_shift | reported | 0.0016 | -0.0078 | -0.0008 |
 
 The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
 passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
@@ -83,7 +80,7 @@ over the 63 steps of the extracted core, is given below.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
-| core_steps | at most 3.125 mV | 0.1719 | 0.2522 | 0.1674 |
+| core_steps | at most 3.125 mV | 0.1719 | 0.2522 | 0.1675 |
 
 The typical run (`make` on a fresh clone of commit 9e43c7d with an empty
 HOME, tt, extracted core, 8.0 minutes) puts the threshold within 9.2 mV of
@@ -100,7 +97,9 @@ reach, with the records of three attempts. The 30-sample step record has
 sample 24 voided by an ngspice error in the poly resistor model (the other
 29 samples meet the step limits, smallest step 5.12 mV, schematic). At
 ff_hot the code-change blank did not hold through a change that also
-flips RNG, although VOUT went to its correct new level there.
+flips RNG, although VOUT went to its correct new level there, and the
+output keeper's state through a blank at ff_hot changed with the
+simulator's solver and step limit (code_change_vout design runs).
 
 ## Tools
 
@@ -120,15 +119,20 @@ on the open list `signoff/pending`.
 CI time is not within its aims of 30 minutes on 8 cores and 180
 CPU-minutes (user and system time of `/usr/bin/time -v`), and the
 project would not land on a 2-core machine. The fresh-clone `.ci/run` of
-commit 5432f34 on 8 cores, with an empty HOME, took 61.4 minutes and
-25,008 CPU-seconds (417 CPU-minutes; the run of 9e43c7d before it took
-86.9 minutes and 486 CPU-minutes). Design runs shared the machine for part
-of it. In that run `signoff/fvs_core.toml` ended SIGNOFF PASS and
-`signoff/chitre.toml` SIGNOFF FAIL: every row outside the open list was
-met and the three planted faults were caught, but the fvs_steps sweep at
-ff_hot and -40 C ran past its 30-minute limit with a Newton limit of 1000
-iterations a gmin step, which the sweep no longer uses. What the time
-goes to, and what was changed, is in the design review table, row D1.
+commit 6ade064 on 8 cores, with an empty HOME and nothing else running,
+passed in 54.4 minutes and 23,356 CPU-seconds (389 CPU-minutes; the run
+of 9e43c7d took 86.9 minutes and 486 CPU-minutes):
+`signoff/fvs_core.toml` ended SIGNOFF PASS and `signoff/chitre.toml`
+SIGNOFF OPEN, with only code_change_settle open and the three planted
+faults caught. The run of 5432f34 before it (61.4 minutes, 417
+CPU-minutes) ended SIGNOFF FAIL on chitre because its fvs_steps sweep at
+ff_hot and -40 C, with a Newton limit of 1000 iterations a gmin step,
+ran past its 30-minute limit; that sweep keeps the default limit since.
+A first run of 6ade064 was stopped after signoff reported that Magic
+stopped early while extracting the core for `signoff/chitre.toml`,
+although Magic's log of that extraction ends with its finish line. What
+the time goes to, and what was changed, is in the design review table,
+row D1.
 
 `make` writes the plot to `doc/vout_vbat_typical.png` (generated by
 `tools/typical.py`). It first installs, with pip, whichever of NumPy, gdstk
@@ -156,6 +160,6 @@ datasheet` writes the datasheet's table and figures (`tools/results_table.py`,
 - `flow/` the decoder's OpenROAD flow configuration, constraints and checks
 - `model/` the Verilog-A model of the detector
 - `benches/` ngspice decks of the sign-off rows; `benches/blocks/` block benches used while designing
-- `tools/` gm/ID tables (`gmid.py`), the decoder netlister, the bench measurements (`measure.py`) and the command benches (`model_bench.py`, `detect_bench.py`, `logic_bench.py`, with their ngspice runner `spice_run.py`)
+- `tools/` gm/ID tables (`gmid.py`), the decoder netlister, the bench measurements (`measure.py`) and the command benches (`model_bench.py`, `detect_bench.py`, `ripple_bench.py`, `logic_bench.py`, with their ngspice runner `spice_run.py`)
 - `doc/` sizing notes, the design review table, the design failures and the recorded runs
 - `signoff/` the sign-off configurations, the locked limits and the open list
