@@ -50,8 +50,9 @@ wrdata dc_down.txt vbat vout
 * 1 V/ms from 0 V to 5.0 V and back to 1.0 V
 alter @vbat[pwl] = [ 0 0 50u 0 5.05m 5.0 5.25m 5.0 9.25m 1.0 ]
 * The raw points are kept, so VOUT's edge is resolved by the simulator's
-* own steps. A 10 us limit agreed with 2 us to 0.35 us at tt (delay benches
-* run by hand on the extracted core), in a third less time.
+* own steps. Against a 2 us limit, a 10 us limit moved the four delays by
+* at most 0.9 us at the three corners (fresh-clone CI runs of commits
+* 9e43c7d and 6ade064, extracted core).
 tran 1u 9.25m 0 10u
 let vbat = v(vbat_source)
 let vout = v(vout)

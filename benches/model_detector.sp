@@ -23,9 +23,9 @@ vj2 code_j2 0 @J2@
 vrng code_rng 0 @RNG@
 
 * The trapezoidal rule gave a one-step false swing of vfvs and the divider
-* string as the comparator switched at ss_cold; gear does not. KLU solves
-* the matrix in three quarters of the time of the default sparse solver
-* (a run at tt); the bench refuses a run whose operating point fell back
+* string as the comparator switched at ss_cold; gear does not. A run at tt
+* took three quarters of the time with the KLU solver as with the default
+* sparse solver (design runs); the bench refuses a run whose operating point fell back
 * to a transient op, and each gmin step may take 1000 Newton iterations
 * (itl2).
 .option method=gear klu itl2=1000

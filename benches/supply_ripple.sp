@@ -44,7 +44,8 @@ vrng code_rng vdd 0
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
-* KLU solves the matrix about 15 % faster here than the default sparse solver;
+* A run of 0.12 ms of the fast burst with two detectors took 15 % less time
+* with the KLU solver than with the default sparse solver (design runs at tt);
 * the bench refuses a run whose operating point fell back to a transient op,
 * and each gmin step may take 1000 Newton iterations (itl2).
 .option method=gear klu itl2=1000
