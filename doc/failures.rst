@@ -280,4 +280,4 @@ Each failure met while designing, with its cause and fix.
     with 200 iterations, while with 200 the sweep at ss_cold and 85 C had
     done 17 codes after 8.5 minutes. Fix: fvs_steps keeps ngspice's default
     of 50; the detect, model core and core_steps sweeps keep 1000, with
-    which they finished at every corner in that run.
+    which they finished in that run and in the run of 6ade064.
