@@ -273,10 +273,12 @@ Each failure met while designing, with its cause and fix.
     blank, and the row was then met at every corner (0.3 to 0.5 mV).
 33. **A step sweep ran past its time limit.** To save CPU, the sweep decks
     allowed 1000 Newton iterations a gmin step (``itl2``), which made eight
-    codes of the detect deck 2.3 times faster at tt. In the fresh-clone CI
+    codes of the detect deck 2.3 times faster at tt (design runs, extracted
+    core). In the fresh-clone CI
     run of commit 5432f34 the fvs_steps sweep at ff_hot and -40 C had done
     only 59 of its 64 codes when signoff stopped it at 30 minutes, so the
-    step rows had no value there. A design run of the same deck took 596 s
+    step rows had no value there. A design run of the same deck (extracted
+    core) took 596 s
     with 200 iterations, while with 200 the sweep at ss_cold and 85 C had
     done 17 codes after 8.5 minutes. Fix: fvs_steps keeps ngspice's default
     of 50; the detect, model core and core_steps sweeps keep 1000, with
