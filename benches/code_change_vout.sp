@@ -11,6 +11,10 @@
 * keeper in a false step at ff_hot; gear does not, as in the threshold benches.
 .option method=gear
 
+* A 50 us step limit gave the same figures as 20 us at every corner, in two
+* thirds of the CPU time (design runs, extracted core). Before the keeper
+* was starved (design failures, note 35) it flipped at ff_hot with 50 us.
+
 .include $ROOT/benches/fixture.sp
 .include $ROOT/blocks/chitre.sp
 
@@ -52,7 +56,7 @@ set wr_singlescale
 save v(code_i0) v(code_i1) v(code_i2) v(code_j0) v(code_j1) v(code_j2) v(code_rng) v(vout)
 
 * VBAT one step above both thresholds, two changes
-tran 20u 91m 0 20u
+tran 50u 91m 0 50u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)
@@ -66,7 +70,7 @@ wrdata above.txt i0 i1 i2 j0 j1 j2 rng vout
 * VBAT one step below both thresholds, then (1,7) low
 alterparam vbat = 0.9
 reset
-tran 20u 136m 0 20u
+tran 50u 136m 0 50u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)

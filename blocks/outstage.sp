@@ -56,24 +56,19 @@ xmt2_p rel   tdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 p
 xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                                  $ holds rel low while vdd ramps
 
 * code blank timer
-* The same capacitor as the hold, charged from fourteen hold sources in
-* series, so the blank lasts about nine holds and outlasts the subtractor's
-* 11 ms settling tail at ss, -40 C. The capacitor is kept charged while the hold
-* runs, and a code change discharges it only after the release.
-xmbs1  bs1   vbp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs2  bs2   vbp  bs1  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs3  bs3   vbp  bs2  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs4  bs4   vbp  bs3  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs5  bs5   vbp  bs4  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs6  bs6   vbp  bs5  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs7  bs7   vbp  bs6  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs8  bs8   vbp  bs7  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs9  bs9   vbp  bs8  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs10 bs10  vbp  bs9  vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs11 bs11  vbp  bs10 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs12 bs12  vbp  bs11 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs13 bs13  vbp  bs12 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
-xmbs14 vb    vbp  bs13 vdd sky130_fd_pr__pfet_01v8 w=2    l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ blank stack, as the hold source
+* The same capacitor as the hold, charged at about a tenth of the hold
+* current from a 1:16 PMOS mirror fed by an NMOS unit on the bias line, so
+* the blank lasts about nine holds and outlasts the subtractor's 11 ms
+* settling tail at ss, -40 C: 33.6, 33.1 and 33.3 ms at tt, ss_cold and
+* ff_hot (code_change_vout design runs, extracted core). All mirror devices
+* are w=1 l=20, clear of the narrow-width shift, so the ratio holds over
+* corners and temperature; the mirror has no inner node, where fourteen
+* hold sources in series slowed every operating point (design failures,
+* note 34). The capacitor is kept charged while the hold runs, and a code
+* change discharges it only after the release.
+xmbn   bg    vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 nA from the bias line
+xmbd   bg    bg   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ mirror diode, sixteen units
+xmbo   vb    bg   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, a sixteenth of the sink into the blank capacitor
 xmbh   vb    rel  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no blank while the hold runs
 xmbx   vb    chg  bx   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ code change reset, as the reset switch
 xmby   bx    rel  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only after the release
@@ -113,10 +108,15 @@ xmspd  a     dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xca    a     vdd       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                                  $ a follows vdd during the ramp
 
 * keeper, a clocked inverter from vout back to a during a blank
-xmkp1  kp    vout vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-up
+* It draws from the stage's own starved sources, p0 and n3, so it holds a
+* with nanoamperes. With a full-strength keeper (w=0.42 l=1 from the rails)
+* the loop of a and vout could slew a across the supply within a 30 ns time
+* step, and after a Newton failure at the comparator's edge the simulator
+* settled in that flipped state (code_change_vout at ss_cold, design run).
+xmkp1  kp    vout p0   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-up, from the 5 nA source
 xmkp2  a     bon  kp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
 xmkn2  a     bcut kn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
-xmkn1  kn    vout vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-down
+xmkn1  kn    vout n3   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-down, into the 10 nA sink
 
 * final inverter
 xmon   vout  a    vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down wins at low vdd

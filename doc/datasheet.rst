@@ -69,7 +69,9 @@ release level (1.29 to 1.55 V), VREF is present and a delay timed from
 IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
-and starts a blank of about ten hold delays (29.7 ms at tt, code_change_vout in the fresh-clone CI run of commit 9e43c7d, extracted core). During
+and starts a blank of about nine hold delays (33.6 ms at tt, 33.1 ms at
+ss_cold and 33.3 ms at ff_hot, code_change_vout design runs, extracted
+core). During
 the blank VOUT keeps the level it had before the change, and when the
 blank ends it follows the new comparison. A change during the power-on
 hold restarts the hold instead. A change of RNG is not blanked.
@@ -207,18 +209,6 @@ run named in Section 4 (extracted core).
   to 1.83 V of reverse bias, and the same current injected into vsub
   moves VFVS by 0.05, 0.08 and 0.14 mV at ff_hot, tt and ss_cold at 85 C
   (p-well leakage record, schematic core).
-* At ff_hot the blank did not hold through the change from (8,0) high to
-  (1,7) low, which also changes RNG: VOUT followed the new comparison
-  0.23 ms after the change, where the blank lasts 29.7 ms at tt and
-  33.5 ms at ss_cold (code_change_vout design runs, extracted core). VOUT
-  went to its correct new level, and the bench's two rows are met at every
-  corner, but the cause was not found. The keeper's state at ff_hot also
-  depends on the simulator: with the KLU solver, or with a 50 us step
-  limit in place of the bench's 20 us, VOUT rose about 30 us after the
-  change from (1,7) to (8,0) high with VBAT one step below both
-  thresholds and stayed high through the blank (1.98 V; code_change_vout
-  design runs, extracted core). Until the cause is found, VOUT during a
-  blank at the fast corner and 85 C is not guaranteed.
 * The supply_ripple bench drives one ripple pattern (1.70 V with 30 mV at
   1 MHz for 1 ms, then 70 mV at 10 kHz for 2 ms, each burst from the
   operating point) at code (8,5) high only.

@@ -283,3 +283,28 @@ Each failure met while designing, with its cause and fix.
     done 17 codes after 8.5 minutes. Fix: fvs_steps keeps ngspice's default
     of 50; the detect, model core and core_steps sweeps keep 1000, with
     which they finished in that run and in the run of 6ade064.
+34. **The blank timer made every operating point slow.** The first code
+    blank charged its capacitor from fourteen PMOS hold sources in series.
+    Their thirteen inner nodes carry picoamperes, or nothing while the
+    capacitor is full, and every DC operating point of the detector took
+    about three times as long as without them. Fix: a 1:16 mirror of
+    w=1 l=20 PMOS units, fed by one w=1 l=20 NMOS on the bias line, charges
+    the capacitor, with no inner node. Eight codes of fvs_steps at tt took
+    23 s in place of 56 s with the same VFVS to 0.06 uV (design runs,
+    schematic core), and the whole fvs_steps bench at tt 515 CPU-seconds
+    for its three temperatures (design run, extracted core).
+35. **A full-strength keeper flipped in a short time step.** The blank's
+    keeper drove the output node from the rails through w=0.42 l=1
+    devices, so the loop of the output node and VOUT could slew across the
+    supply within a 30 ns time step. At ss_cold, with VBAT one step below
+    both thresholds, ngspice failed to converge at the comparator's edge
+    during a blank, cut its step from 20 us to 30 ns, and accepted the
+    flipped state there: VOUT rose to VDD (1.66 V) through the blank
+    (code_change_vout design run, schematic core, with the blank mirror of
+    note 34). The same keeper had flipped at ff_hot with the KLU solver or
+    a 50 us step, and there ended the blank after 0.23 ms. Fix: the keeper
+    draws from the stage's own starved sources (5 nA up, 10 nA down), which
+    still hold the node against picoampere leakage. code_change_vout then
+    met both rows at every corner and held VOUT through every blank,
+    including the change that flips RNG at ff_hot (design runs, extracted
+    core).

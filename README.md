@@ -95,11 +95,7 @@ figure, and so do the parts that are not complete. The code-change
 settling at ss_cold (38 ms against the project's own 10 ms) is out of
 reach, with the records of three attempts. The 30-sample step record has
 sample 24 voided by an ngspice error in the poly resistor model (the other
-29 samples meet the step limits, smallest step 5.12 mV, schematic). At
-ff_hot the code-change blank did not hold through a change that also
-flips RNG, although VOUT went to its correct new level there, and the
-output keeper's state through a blank at ff_hot changed with the
-simulator's solver and step limit (code_change_vout design runs).
+29 samples meet the step limits, smallest step 5.12 mV, schematic).
 
 ## Tools
 
