@@ -23,12 +23,13 @@ vj2 code_j2 0 @J2@
 vrng code_rng 0 @RNG@
 
 * The trapezoidal rule gave a one-step false swing of vfvs and the divider
-* string as the comparator switched at ss_cold; gear does not. A run at tt
-* took three quarters of the time with the KLU solver as with the default
-* sparse solver (design runs); the bench refuses a run whose operating point fell back
-* to a transient op, and each gmin step may take 1000 Newton iterations
-* (itl2).
-.option method=gear klu itl2=1000
+* string as the comparator switched at ss_cold; gear does not. The KLU
+* solver took three quarters of the time of the default sparse solver, but
+* at code (1,0) high and tt it left VFVS below ground from the comparator's
+* edge on (design failures, note 36), so the default solver stays. The bench
+* refuses a run whose operating point fell back to a transient op, and each
+* gmin step may take 1000 Newton iterations (itl2).
+.option method=gear itl2=1000
 
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture

@@ -44,11 +44,12 @@ vrng code_rng vdd 0
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
-* A run of 0.12 ms of the fast burst with two detectors took 15 % less time
-* with the KLU solver than with the default sparse solver (design runs at tt);
-* the bench refuses a run whose operating point fell back to a transient op,
-* and each gmin step may take 1000 Newton iterations (itl2).
-.option method=gear klu itl2=1000
+* The default sparse solver: KLU was 15 % faster on the fast burst, but in
+* the model bench it settled the detector in a false state with VFVS below
+* ground (design failures, note 36). The bench refuses a run whose operating
+* point fell back to a transient op, and each gmin step may take 1000 Newton
+* iterations (itl2).
+.option method=gear itl2=1000
 
 .control
 set wr_vecnames

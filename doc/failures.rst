@@ -308,3 +308,12 @@ Each failure met while designing, with its cause and fix.
     met both rows at every corner and held VOUT through every blank,
     including the change that flips RNG at ff_hot (design runs, extracted
     core).
+36. **The KLU solver settled the detector in a false state.** The model
+    bench's detector runs and the supply_ripple bench used ngspice's KLU
+    solver to save CPU. In the fresh-clone CI run of commit 8b8b9e3 the
+    model bench's ramp at code (1,0) high and tt had VFVS jump from
+    150.6 mV to -153 mV as the comparator switched, and stay below ground
+    for the rest of the ramp, so VOUT never fell and the bench gave no
+    figure. The same deck with the default sparse solver kept VFVS within
+    0.1 mV of 150.6 mV and crossed both ways (design runs of that deck,
+    with and without KLU). Fix: no bench uses KLU.
