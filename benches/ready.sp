@@ -27,13 +27,18 @@ vrng code_rng 0 pwl(0 0 {tramp} {vdd})
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
+* The step limit is 50 us to save CPU. It gave the same ready times as
+* 20 us to 4 us at every corner (design runs against the fresh-clone CI run
+* of commit 8b8b9e3, extracted core). The start-up benches keep 20 us: with
+* 50 us the peak of VOUT at ss_cold read 11.4 mV in place of 17.1 mV.
+
 .control
 set wr_vecnames
 set wr_singlescale
 save v(vout)
 
 * code (8,5), VBAT 4.275 V
-tran 20u 25.1m 0 20u
+tran 50u 25.1m 0 50u
 let vout = v(vout)
 wrdata ready85.txt vout
 
@@ -42,7 +47,7 @@ alterparam j0 = 0
 alterparam j2 = 0
 alterparam vbat = 4.55625
 reset
-tran 20u 25.1m 0 20u
+tran 50u 25.1m 0 50u
 let vout = v(vout)
 wrdata ready80.txt vout
 .endc

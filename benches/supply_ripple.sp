@@ -48,8 +48,11 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 * the model bench it settled the detector in a false state with VFVS below
 * ground (design failures, note 36). The bench refuses a run whose operating
 * point fell back to a transient op, and each gmin step may take 1000 Newton
-* iterations (itl2).
-.option method=gear itl2=1000
+* iterations (itl2). A truncation-error factor (trtol) of 20 in place of 7
+* allows longer steps: at tt the bench took 585 CPU-seconds in place of 824,
+* with the same VOUT, VFVS's peak-to-peak within 0.4 uV and its mean shift
+* within 4 uV (signoff sim design runs, extracted core, extraction included).
+.option method=gear itl2=1000 trtol=20
 
 .control
 set wr_vecnames

@@ -39,13 +39,17 @@ vrng code_rng 0 {rng*vdd}
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
+* The step limit is 50 us to save CPU. It gave no error at any corner, as
+* 20 us did (design runs against the fresh-clone CI run of commit 8b8b9e3,
+* extracted core); the steps shorten by themselves wherever VOUT switches.
+
 .control
 set wr_vecnames
 set wr_singlescale
 save v(vbat_source) v(vout)
 
 * code (1,7) high
-tran 20u 15.8m 0 20u
+tran 50u 15.8m 0 50u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_h17.txt vbat vout
@@ -59,7 +63,7 @@ alterparam j1 = 0
 alterparam j2 = 0
 alterparam trip = 4.5
 reset
-tran 20u 15.8m 0 20u
+tran 50u 15.8m 0 50u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_h80.txt vbat vout
@@ -68,7 +72,7 @@ wrdata sweep_h80.txt vbat vout
 alterparam rng = 0
 alterparam trip = 2.25
 reset
-tran 20u 15.8m 0 20u
+tran 50u 15.8m 0 50u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_l80.txt vbat vout
@@ -82,7 +86,7 @@ alterparam j1 = 1
 alterparam j2 = 1
 alterparam trip = 0.478125
 reset
-tran 20u 15.8m 0 20u
+tran 50u 15.8m 0 50u
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata sweep_l17.txt vbat vout

@@ -317,3 +317,15 @@ Each failure met while designing, with its cause and fix.
     figure. The same deck with the default sparse solver kept VFVS within
     0.1 mV of 150.6 mV and crossed both ways (design runs of that deck,
     with and without KLU). Fix: no bench uses KLU.
+37. **The comparator's hysteresis stack slowed every operating point.**
+    The hysteresis current came from three w=2 l=20 PMOS units in series
+    at vbp, whose two inner nodes carry a fraction of a nanoampere. With
+    the blank stack gone (note 34), eight codes of the fvs_steps deck still
+    took 3,789 Newton iterations at tt; with the stack replaced by a single
+    device they took 2,771, and with the comparator removed 1,938
+    (diagnosis runs of that deck, schematic core). Fix: a 1:5 mirror of
+    w=1 l=20 PMOS units fed by one w=1 l=20 NMOS on the bias line, with no
+    inner node, as in the blank timer: 2,854 iterations, with the same VFVS
+    to 0.01 uV at the eight codes. The mirror gives about a quarter less
+    current than the stack, so the hysteresis at (8,5) high and tt fell
+    from 33.6 to 25.2 mV (thr_85h design runs, extracted core).
