@@ -104,10 +104,11 @@ xdut vref 0 vdd vcas selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7
 cload vfvs 0 100f
 
 * Newton from the previous point does not converge at a new code, so each
-* point goes straight to gmin stepping, in steps of 100, with up to 1000
-* Newton iterations a step (itl2): with the default of 50, eight points of
-* the detect deck took 2.3 times as long at tt, with the same levels.
-.option noopiter gminfactor=100 itl2=1000
+* point goes straight to gmin stepping, in steps of 100. The Newton limit of
+* a gmin step (itl2) stays at its default of 50: at tt the sweep took 24 s
+* with it, 29 s with 200 and 43 s with 1000, with the same steps to 0.02 uV
+* (design runs, extracted core).
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames

@@ -46,8 +46,10 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 
 * Newton from the previous point does not converge at a new code, so each
 * point goes straight to gmin stepping, in steps of 100, with up to 1000
-* Newton iterations a step (itl2): with the default of 50, eight points of
-* the detect deck took 2.3 times as long at tt, with the same levels.
+* Newton iterations a step (itl2). With the earlier fourteen-device blank
+* stack, the default of 50 made eight points take 2.3 times as long at tt;
+* with the present circuit sixteen points took 38 CPU-seconds either way,
+* with the same levels (design runs, extracted core).
 .option noopiter gminfactor=100 itl2=1000
 
 .control

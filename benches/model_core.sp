@@ -54,10 +54,11 @@ xcore vref 0 vdd vcas
 xbias ibias vdd 0 vbn vbp vcas bias
 
 * Newton from the previous point does not converge at a new code, so each
-* point goes straight to gmin stepping, in steps of 100, with up to 1000
-* Newton iterations a step (itl2): with the default of 50, eight points of
-* the detect deck took 2.3 times as long at tt, with the same levels.
-.option noopiter gminfactor=100 itl2=1000
+* point goes straight to gmin stepping, in steps of 100. The Newton limit of
+* a gmin step (itl2) stays at its default of 50: sixteen codes at tt took
+* 9.4 CPU-seconds with it and 12.5 with 1000, with the same VFVS to 4 nV
+* (design runs of the deck filled in by the model bench, extracted core).
+.option noopiter gminfactor=100
 
 .control
 set wr_vecnames

@@ -329,3 +329,13 @@ Each failure met while designing, with its cause and fix.
     to 0.01 uV at the eight codes. The mirror gives about a quarter less
     current than the stack, so the hysteresis at (8,5) high and tt fell
     from 33.6 to 25.2 mV (thr_85h design runs, extracted core).
+38. **A wide Newton limit slowed the core sweeps once the stacks were
+    gone.** The core_steps and model core sweeps allowed 1000 Newton
+    iterations a gmin step (``itl2``), which had made the detect deck 2.3
+    times faster with the fourteen-device blank stack. With the mirrors of
+    notes 34 and 37 the same limit made them slower: core_steps at tt took
+    43 s with 1000, 29 s with 200 and 24 s with the default of 50, and
+    sixteen codes of the model core 12.5 and 9.4 CPU-seconds with 1000 and
+    50, with the same levels to 0.02 uV (design runs, extracted core); the
+    detect deck took the same time either way. Fix: core_steps and the
+    model core keep the default; detect keeps 1000.
