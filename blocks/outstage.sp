@@ -58,7 +58,7 @@ xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 * code blank timer
 * The same capacitor as the hold, charged at about a tenth of the hold
 * current from a 1:16 PMOS mirror fed by an NMOS unit on the bias line, so
-* the blank lasts about nine holds and outlasts the subtractor's 11 ms
+* the blank lasts about ten holds and outlasts the subtractor's 11 ms
 * settling tail at ss, -40 C: 33.6, 33.1 and 33.3 ms at tt, ss_cold and
 * ff_hot (code_change_vout design runs, extracted core). All mirror devices
 * are w=1 l=20, clear of the narrow-width shift, so the ratio holds over

@@ -69,9 +69,9 @@ release level (1.29 to 1.55 V), VREF is present and a delay timed from
 IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
-and starts a blank of about nine hold delays (33.6 ms at tt, 33.1 ms at
-ss_cold and 33.3 ms at ff_hot, code_change_vout design runs, extracted
-core). During
+and starts a blank of about ten hold delays (33.6 ms at tt, 33.1 ms at
+ss_cold and 33.3 ms at ff_hot, code_change_vout in the fresh-clone CI run
+of commit 7231834, extracted core). During
 the blank VOUT keeps the level it had before the change, and when the
 blank ends it follows the new comparison. A change during the power-on
 hold restarts the hold instead. A change of RNG is not blanked.

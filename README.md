@@ -21,7 +21,7 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit 6ade064, in
+corners, from the fresh-clone CI run (`.ci/run`) of commit 7231834, in
 which `signoff run signoff/chitre.toml` simulated the FVS core extracted
 from its layout (capacitance only) and the other blocks as schematics. The
 schematic run (`make schematic-run`) was not repeated for the present
@@ -30,30 +30,30 @@ shows its worst value, a reported row its largest, and a row held at the
 typical corner shows no value elsewhere. signoff keeps no value of
 code_change_settle in that run, because its ss_cold window gave none
 (VFVS 1.65 mV from its level at the end of the (8,0) to low-range
-window); the bench printed 2.68 ms at tt and 2.56 ms at ff_hot. The table is written by `tools/results_table.py`.
+window); the bench printed 2.69 ms at tt and 2.56 ms at ff_hot. The table is written by `tools/results_table.py`.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
 | step_min | at least 3.125 mV | 6.078 | 6.070 | 6.082 |
 | step_max | at most 9.375 mV | 6.396 | 6.505 | 6.328 |
-| threshold_high | 4184 to 4254 mV | 4211.6 | 4212.0 | 4209.8 |
-| threshold_low | 1780 to 1820 mV | 1798.8 | 1798.0 | 1797.8 |
-| mismatch | at most 25 mV | 10.16 | no value | no value |
-| mismatch_stretch | at most 14 mV (stretch) | 10.16 | no value | no value |
-| hysteresis_high | reported | 33.60 | 36.00 | 35.60 |
-| hysteresis_low | reported | 20.40 | 22.80 | 20.80 |
-| delay_rise_high | at most 200 us | 105.9 | 116.5 | 96.03 |
-| delay_fall_high | at most 200 us | 98.82 | 110.0 | 86.98 |
-| delay_rise_low | at most 200 us | 95.86 | 107.6 | 86.51 |
-| delay_fall_low | at most 200 us | 91.78 | 102.7 | 79.17 |
-| startup | at most 0.2 V | 0.0118 | 0.0170 | 0.0065 |
-| ready | at most 10 ms | 3.622 | 4.338 | 3.066 |
-| idd | at most 250 nA | 42.94 | no value | no value |
-| idd_stretch | at most 120 nA (stretch) | 42.94 | no value | no value |
+| threshold_high | 4184 to 4254 mV | 4211.4 | 4212.0 | 4209.8 |
+| threshold_low | 1780 to 1820 mV | 1799.0 | 1798.0 | 1797.8 |
+| mismatch | at most 25 mV | 11.40 | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 11.40 | no value | no value |
+| hysteresis_high | reported | 25.20 | 31.20 | 24.40 |
+| hysteresis_low | reported | 16.00 | 20.49 | 15.20 |
+| delay_rise_high | at most 200 us | 104.9 | 114.8 | 95.40 |
+| delay_fall_high | at most 200 us | 96.38 | 109.7 | 82.64 |
+| delay_rise_low | at most 200 us | 96.40 | 107.2 | 89.56 |
+| delay_fall_low | at most 200 us | 91.97 | 102.4 | 79.05 |
+| startup | at most 0.2 V | 0.0119 | 0.0170 | 0.0065 |
+| ready | at most 10 ms | 3.347 | 3.973 | 2.872 |
+| idd | at most 250 nA | 45.29 | no value | no value |
+| idd_stretch | at most 120 nA (stretch) | 45.29 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
 | function_typical | at most 0 | 0 | no value | no value |
 | function | at most 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | 0.7280 | 0.6600 | 1.238 |
+| model_agreement | at most 10 mV | 0.6030 | 0.6110 | 1.048 |
 | logic_bench | at most 0 | 0 | no value | no value |
 | logic_reset | at most 0 | 0 | no value | no value |
 | flow_violations | at most 0 | 0 | no value | no value |
@@ -61,16 +61,16 @@ window); the bench printed 2.68 ms at tt and 2.56 ms at ff_hot. The table is wri
 | slack_fast | at least 0 ns | 4.319 | no value | no value |
 | vfvs_error | at most 2 mV | 1.174 | 1.303 | 1.115 |
 | code_change_settle | at most 10 ms | no value | no value | no value |
-| code_change_vout_high | at most 0.2 V | 0.0007 | 0.0005 | 0.0008 |
-| code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0005 |
-| startup_vref_late | at most 0.2 V | 0.0116 | 0.0165 | 0.0064 |
+| code_change_vout_high | at most 0.2 V | 0.0035 | 0.0030 | 0.0038 |
+| code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0007 |
+| startup_vref_late | at most 0.2 V | 0.0091 | 0.0176 | 0.0070 |
 | startup_no_ibias | at most 0.2 V | 0.0097 | 0.0170 | 0.0065 |
 | startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
 | release_level | reported | 1.409 | 1.555 | 1.287 |
-| unpowered_vdd | reported | 0.0000 | -0.0000 | 0.0000 |
+| unpowered_vdd | reported | 0.0000 | -0.0000 | -0.0000 |
 | supply_ripple | at most 0 | 0 | 0 | 0 |
-| ripple_vfvs_swing | reported | 1.460 | 1.421 | 0.5328 |
-| ripple_vfvs_shift | reported | 0.0016 | -0.0078 | -0.0008 |
+| ripple_vfvs_swing | reported | 0.9405 | 0.8041 | 0.5758 |
+| ripple_vfvs_shift | reported | 0.0030 | -0.0053 | -0.0009 |
 
 The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
 passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
@@ -115,20 +115,17 @@ on the open list `signoff/pending`.
 CI time is not within its aims of 30 minutes on 8 cores and 180
 CPU-minutes (user and system time of `/usr/bin/time -v`), and the
 project would not land on a 2-core machine. The fresh-clone `.ci/run` of
-commit 6ade064 on 8 cores, with an empty HOME and nothing else running,
-passed in 54.4 minutes and 23,356 CPU-seconds (389 CPU-minutes; the run
-of 9e43c7d took 86.9 minutes and 486 CPU-minutes):
+commit 7231834 on 8 cores, with an empty HOME and nothing else running,
+passed in 34.8 minutes and 14,054 CPU-seconds (234 CPU-minutes):
 `signoff/fvs_core.toml` ended SIGNOFF PASS and `signoff/chitre.toml`
 SIGNOFF OPEN, with only code_change_settle open and the three planted
-faults caught. The run of 5432f34 before it (61.4 minutes, 417
-CPU-minutes) ended SIGNOFF FAIL on chitre because its fvs_steps sweep at
-ff_hot and -40 C, with a Newton limit of 1000 iterations a gmin step,
-ran past its 30-minute limit; that sweep keeps the default limit since.
-A first run of 6ade064 was stopped after signoff reported that Magic
-stopped early while extracting the core for `signoff/chitre.toml`,
-although Magic's log of that extraction ends with its finish line. What
-the time goes to, and what was changed, is in the design review table,
-row D1.
+faults caught. The runs vary by tens of percent on this machine: the
+run of b371a7c before it took 33.3 minutes and 226 CPU-minutes, and in
+it the runs of the core_steps bench, unchanged since the run of 8b8b9e3
+(30.3 minutes, 206 CPU-minutes, which ended SIGNOFF FAIL on chitre,
+design failures, note 36), summed 31 % more wall time than there. The run of 6ade064
+took 54.4 minutes and 389 CPU-minutes. What the time goes to, and what
+was changed, is in the design review table, row D1.
 
 `make` writes the plot to `doc/vout_vbat_typical.png` (generated by
 `tools/typical.py`). It first installs, with pip, whichever of NumPy, gdstk
