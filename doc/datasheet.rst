@@ -88,14 +88,13 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit 4db6e15 (``signoff run signoff/chitre.toml``), with the
+CI run of commit 7231834 (``signoff run signoff/chitre.toml``), with the
 FVS core extracted from its layout and the other blocks as schematics. The
 sch columns come from ``make schematic-run`` (every block as a schematic)
-on the circuits of commit d458e82, which are unchanged since; its threshold
-benches then used the trapezoidal rule, where they now use gear. That run
-leaves out the model, logic and flow benches. signoff keeps no value of
-code_change_settle in the CI run, because its ss_cold window gave none; the
-bench printed 2.69 ms at tt and 2.56 ms at ff_hot in the same run. A
+on the same circuits. That run leaves out the model, logic, flow,
+code_change_vout and supply_ripple benches. signoff keeps no value of
+code_change_settle in either run, because its ss_cold window gave none;
+the bench printed 2.69 ms at tt and 2.56 ms at ff_hot in the CI run. A
 row with several temperatures shows its worst value, and a reported row
 shows its range. Rows at the typical corner alone show no value elsewhere.
 Figures of the model_agreement row compare the Verilog-A model with the
@@ -112,9 +111,8 @@ value from below. The ready row gives the time from the end of a 100 us
 VDD ramp until VOUT is valid with VBAT one step above the threshold. The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
-fvs_steps value of the same code, corner and temperature, in the CI run of
-commit d458e82 (extracted core); the start-up bench and the circuits have
-not changed since.
+fvs_steps value of the same code, corner and temperature, in the
+fresh-clone CI run of commit 7231834 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -124,22 +122,22 @@ not changed since.
      - VFVS within 1 mV, code (8,5)
      - VFVS within 1 mV, code (8,0)
    * - tt
-     - 3.39 ms
-     - 3.3 ms
-     - 3.0 ms
+     - 3.35 ms
+     - 3.1 ms
+     - 2.8 ms
    * - ss_cold
-     - 4.03 ms
-     - 7.6 ms
-     - not within 25 ms (2.8 mV low at 25 ms)
+     - 3.97 ms
+     - 6.0 ms
+     - not within 25 ms (2.3 mV low at 25 ms)
    * - ff_hot
      - 2.87 ms
      - 1.0 ms
      - 1.0 ms
 
 The times are counted from the end of the ramp. At ss_cold the (8,0) code
-uses the subtractor with the least current, and VFVS is still 2.8 mV
-(25 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
-reports a battery that is up to 25 mV below the threshold as good until
+uses the subtractor with the least current, and VFVS is still 2.3 mV
+(21 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
+reports a battery that is up to 21 mV below the threshold as good until
 then.
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
@@ -161,8 +159,11 @@ output stage sees it. A VDD dip below the release level re-arms the hold.
 at the typical corner (VFVS, divider ratio and comparator offset). Its
 record, the yield record text beside this datasheet, gives 100.00 % of the samples within
 4.219 V +- 110 mV at code (8,5) high, with a mean of 4217.4 mV and a sigma
-of 9.50 mV (seed 20261222). The transistor mismatch row of the sign-off
-run (30 samples of the whole detector) gives a sigma of 8.54 mV.
+of 9.50 mV (seed 20261222). The record was made on the circuits of commit
+9c90450 and was not repeated after the comparator's hysteresis source and
+the output stage changed. The transistor mismatch row of the CI run named
+in Section 4 (30 samples of the whole detector) gives a sigma of
+11.40 mV.
 
 7 Figures
 ---------

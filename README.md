@@ -24,8 +24,8 @@ The table gives every row of `signoff/chitre.toml` at the three sign-off
 corners, from the fresh-clone CI run (`.ci/run`) of commit 7231834, in
 which `signoff run signoff/chitre.toml` simulated the FVS core extracted
 from its layout (capacitance only) and the other blocks as schematics. The
-schematic run (`make schematic-run`) was not repeated for the present
-circuits, so no sch columns are given. A row with several temperatures
+datasheet's table adds the columns of `make schematic-run` (every block as
+a schematic) on the same circuits. A row with several temperatures
 shows its worst value, a reported row its largest, and a row held at the
 typical corner shows no value elsewhere. signoff keeps no value of
 code_change_settle in that run, because its ss_cold window gave none
