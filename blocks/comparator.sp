@@ -28,11 +28,11 @@ xmsp   out   vbp vdd  vdd sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58 as=0.58 pd=
 * The hysteresis current comes from a 1:5 PMOS mirror fed by an NMOS unit
 * on the bias line, a fraction of a nanoampere. The stack of three w=2 l=20
 * units at vbp that it replaces gave about a third more current (33.6 mV of
-* hysteresis at (8,5) high and tt, against 25.2 mV now, thr_85h design
-* runs, extracted core), but its two inner nodes made every DC operating
+* hysteresis at (8,5) high and tt in the fresh-clone CI run of 6ade064,
+* against 25.2 mV in that of 7231834, extracted core), but its two inner nodes made every DC operating
 * point of the detector take a third more Newton iterations (design
 * failures, note 37). All mirror devices are w=1 l=20, as in the blank timer.
-xmhn   hg    vbn vss  vss sky130_fd_pr__nfet_01v8 w=1   l=20 ad=0.29 as=0.29 pd=2.58   ps=2.58   $ about 1.5 nA from the bias line
+xmhn   hg    vbn vss  vss sky130_fd_pr__nfet_01v8 w=1   l=20 ad=0.29 as=0.29 pd=2.58   ps=2.58   $ feeds the diode from the bias line
 xmhg   hg    hg  vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=20 ad=0.29 as=0.29 pd=2.58   ps=2.58 m=5 $ mirror diode, five units
 xmh1   hys   hg  vdd  vdd sky130_fd_pr__pfet_01v8 w=1   l=20 ad=0.29 as=0.29 pd=2.58   ps=2.58   $ one unit, a fifth of the sink
 xmhd   dio   outb hys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42   ps=1.42   $ steers into the diode while out is high

@@ -66,7 +66,7 @@ xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 * hold sources in series slowed every operating point (design failures,
 * note 34). The capacitor is kept charged while the hold runs, and a code
 * change discharges it only after the release.
-xmbn   bg    vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 nA from the bias line
+xmbn   bg    vbn  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feeds the diode from the bias line
 xmbd   bg    bg   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ mirror diode, sixteen units
 xmbo   vb    bg   vdd  vdd sky130_fd_pr__pfet_01v8 w=1    l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, a sixteenth of the sink into the blank capacitor
 xmbh   vb    rel  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no blank while the hold runs

@@ -316,7 +316,7 @@ Each failure met while designing, with its cause and fix.
     for the rest of the ramp, so VOUT never fell and the bench gave no
     figure. The same deck with the default sparse solver kept VFVS within
     0.1 mV of 150.6 mV and crossed both ways (design runs of that deck,
-    with and without KLU). Fix: no bench uses KLU.
+    with and without KLU, extracted core). Fix: no bench uses KLU.
 37. **The comparator's hysteresis stack slowed every operating point.**
     The hysteresis current came from three w=2 l=20 PMOS units in series
     at vbp, whose two inner nodes carry a fraction of a nanoampere. With
@@ -328,7 +328,8 @@ Each failure met while designing, with its cause and fix.
     inner node, as in the blank timer: 2,854 iterations, with the same VFVS
     to 0.01 uV at the eight codes. The mirror gives about a quarter less
     current than the stack, so the hysteresis at (8,5) high and tt fell
-    from 33.6 to 25.2 mV (thr_85h design runs, extracted core).
+    from 33.6 mV in the fresh-clone CI run of 6ade064 to 25.2 mV in that of
+    7231834 (extracted core).
 38. **A wide Newton limit slowed the core sweeps once the stacks were
     gone.** The core_steps and model core sweeps allowed 1000 Newton
     iterations a gmin step (``itl2``), which had made the detect deck 2.3
