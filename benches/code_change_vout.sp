@@ -14,13 +14,17 @@
 * A 50 us step limit gave the same figures as 20 us at every corner, in two
 * thirds of the CPU time (design runs, extracted core). Before the keeper
 * was starved (design failures, note 35) it flipped at ff_hot with 50 us.
+* With the starved keeper, 100 us still let VOUT rise 3.6 ms into the first
+* blank below both thresholds at ss_cold, so the limit stays at 50 us. The
+* edges are 40 ms apart, so each blank (33.6 ms at tt) has ended for at
+* least 6 ms before the next edge or the end of the run.
 
 .include $ROOT/benches/fixture.sp
 .include $ROOT/blocks/chitre.sp
 
 * edge times, rise time and VBAT
 .param rise=10n
-.param edge1=1m edge2=46m edge3=91m
+.param edge1=1m edge2=41m edge3=81m
 .param vbat=4.55625
 
 * one code pin, level l1 before edge1 to l4 after edge3
@@ -56,7 +60,7 @@ set wr_singlescale
 save v(code_i0) v(code_i1) v(code_i2) v(code_j0) v(code_j1) v(code_j2) v(code_rng) v(vout)
 
 * VBAT one step above both thresholds, two changes
-tran 50u 91m 0 50u
+tran 50u 81m 0 50u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)
@@ -70,7 +74,7 @@ wrdata above.txt i0 i1 i2 j0 j1 j2 rng vout
 * VBAT one step below both thresholds, then (1,7) low
 alterparam vbat = 0.9
 reset
-tran 50u 136m 0 50u
+tran 50u 121m 0 50u
 let i0 = v(code_i0)
 let i1 = v(code_i1)
 let i2 = v(code_i2)

@@ -1,19 +1,23 @@
-* fvs_steps    VFVS at all 64 codes, high range, whole detector
+* fvs_steps    VFVS at all 64 codes, high range, reference path
 
 * One DC sweep of the code number n = 1..64, VFVS rising with n:
 * n = 8*(i-1) + 8 - j, so I = floor((n-1)/8) and J = 7 - mod(n-1, 8).
 * VBAT sits at 0 V, so the comparator only loads VFVS.
 
-.include $ROOT/benches/fixture.sp
-.include $ROOT/blocks/chitre.sp
+* The blocks are wired as in the top level, less two that reach VFVS only
+* through another block. With VBAT at 0 V the divider holds the tap at VSS,
+* and with the code held in each operating point the change detector keeps
+* nchg at VDD, so both nodes are tied there. VFVS agreed with the fresh-clone
+* CI run of f488405, which held the whole detector in the fixture, within
+* 0.3 uV at 27 and 85 C and within 28 uV at -40 C. At 27 C the sweep took 89
+* CPU-seconds against 159 for the earlier deck (design runs at tt with the
+* earlier decoder, extracted core).
 
 * supplies and inputs
 vdd vdd 0 {vdd}
-vload vdd_load 0 {vdd}
 vref vref_source 0 0.6
 iibias 0 ibias 10n
 ribias ibias 0 1g
-vbat vbat_source 0 0
 vx x 0 1
 
 * code decode
@@ -31,8 +35,35 @@ bj1 code_j1 0 v = {vdd}*(floor((v(fine) + 0.5)/2) - 2*floor((v(fine) + 0.5)/4))
 bj2 code_j2 0 v = {vdd}*floor((v(fine) + 0.5)/4)
 vrng code_rng 0 {vdd}
 
-xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
-+ code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
+* source impedances of the fixture
+rvref vref_source vref 10k
+ri0 code_i0 i0 1k
+ri1 code_i1 i1 1k
+ri2 code_i2 i2 1k
+rj0 code_j0 j0 1k
+rj1 code_j1 j1 1k
+rj2 code_j2 j2 1k
+rrng code_rng rng 1k
+
+* reference path
+xdecoder i0 i1 i2 j0 j1 j2 rng
++ selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7
++ selcb0 selcb1 selcb2 selcb3 selcb4 selcb5 selcb6 selcb7
++ self0 self1 self2 self3 self4 self5 self6 self7
++ selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
++ rngh rngl vdd 0 decoder
+xcore vref 0 vdd vcas
++ selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7
++ selcb0 selcb1 selcb2 selcb3 selcb4 selcb5 selcb6 selcb7
++ self0 self1 self2 self3 self4 self5 self6 self7
++ selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
++ vfvs fvs_core
+cw_vfvs vfvs 0 60f $ estimated wire from the core to the comparator
+xcomparator vtap vfvs vdd 0 vbp vbn decision comparator
+xoutstage decision vdd 0 vref vbn vbp nchg vfvs vout outstage
+xbias ibias vdd 0 vbn vbp vcas bias
+vtap vtap 0 0
+vnchg nchg 0 {vdd}
 
 * Newton from the previous point does not converge at a new code, so each
 * point goes straight to gmin stepping, in steps of 100. The Newton limit
@@ -45,10 +76,10 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 .control
 set wr_vecnames
 set wr_singlescale
-save v(n) v(xbench.xdut.vfvs)
+save v(n) v(vfvs)
 dc vx 1 64 1
 let code = v(n)
-let vfvs = v(xbench.xdut.vfvs)
+let vfvs = v(vfvs)
 wrdata steps.txt code vfvs
 .endc
 .end

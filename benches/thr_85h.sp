@@ -9,8 +9,18 @@ vload vdd_load 0 {vdd}
 vref vref_source 0 0.6
 iibias 0 ibias 10n
 ribias ibias 0 1g
-vbat vbat_source 0 pwl(0 {vlow} 12m {vhigh})
-.param vlow=4.099 vhigh=4.339
+* Each ramp runs at 20 mV/ms from its own operating point. The window
+* reaches 20 mV or more past every trip point of the corners, the 30
+* mismatch samples (4169 to 4252 mV) and the planted faults (up to 4298 mV)
+* in the CI run of f488405. Against that run's wider window (4.099 to
+* 4.339 V) the threshold moved by 0.2 mV or less at every corner and the
+* hysteresis by 0.4 mV or less (design runs with the NOR3 decoder,
+* extracted core). At ss_cold the trips depend a little on how long
+* the ramp has run: one ramp up and straight back moved the falling trip of
+* thr_60l there by 2.6 mV, and a 1.75 to 1.85 V window moved it by 1.2 mV,
+* so thr_60l keeps its window.
+vbat vbat_source 0 pwl(0 {vlow} 9m {vhigh})
+.param vlow=4.140 vhigh=4.320
 
 * code (8,5) high: I = 111, J = 101, RNG = 1
 vi0 code_i0 0 {vdd}
@@ -33,13 +43,13 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 set wr_vecnames
 set wr_singlescale
 save v(vbat_source) v(vout)
-tran 20u 12m 0 20u
+tran 20u 9m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)
 wrdata up.txt vbat vout
-alter @vbat[pwl] = [ 0 4.339 12m 4.099 ]
-tran 20u 12m 0 20u
+alter @vbat[pwl] = [ 0 4.320 9m 4.140 ]
+tran 20u 9m 0 20u
 linearize v(vbat_source) v(vout)
 let vbat = v(vbat_source)
 let vout = v(vout)

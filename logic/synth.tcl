@@ -17,11 +17,15 @@ yosys opt -fast
 
 # map to plain _1 cells
 # Clock, delay, probe and low-power variants carry the same functions as the
-# plain cells and are kept out by name.
+# plain cells and are kept out by name. The AND, OR and inverted-input cells
+# are kept out too, so each select pair is a NOR3 and an inverter: 40 cells
+# and 146 transistors in place of 34 cells and 278 transistors, which every
+# operating point and time step of the detector's benches evaluates.
 yosys abc -liberty $liberty \
     -dont_use *_0 -dont_use *_2 -dont_use *_4 -dont_use *_6 -dont_use *_8 \
     -dont_use *_1? -dont_use *_lp* -dont_use *lpflow* -dont_use *probe* \
-    -dont_use *clk* -dont_use *dly*
+    -dont_use *clk* -dont_use *dly* \
+    -dont_use *b_1 -dont_use *and* -dont_use *_or*
 yosys opt_clean
 
 # constants and port-to-port wires
