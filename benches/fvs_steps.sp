@@ -4,14 +4,16 @@
 * n = 8*(i-1) + 8 - j, so I = floor((n-1)/8) and J = 7 - mod(n-1, 8).
 * VBAT sits at 0 V, so the comparator only loads VFVS.
 
-* The blocks are wired as in the top level, less two that reach VFVS only
-* through another block. With VBAT at 0 V the divider holds the tap at VSS,
-* and with the code held in each operating point the change detector keeps
-* nchg at VDD, so both nodes are tied there. VFVS agreed with the fresh-clone
-* CI run of f488405, which held the whole detector in the fixture, within
-* 0.3 uV at 27 and 85 C and within 28 uV at -40 C. At 27 C the sweep took 89
-* CPU-seconds against 159 for the earlier deck (design runs at tt with the
-* earlier decoder, extracted core).
+* The blocks are wired as in the top level, less three that are idle with
+* VBAT at 0 V and a code held in each operating point. The divider holds the
+* tap at VSS, so the tap is tied there. The change detector only drives the
+* output stage, and the output stage reaches VFVS only through its clamp,
+* which is off, so the bench holds the clamp alone, as drawn in the output
+* stage. VFVS agreed with the fresh-clone CI run of f488405, which held the
+* whole detector in the fixture, within 0.3 uV at 27 and 85 C and within
+* 29 uV at -40 C, and the three temperatures took 54 to 82 CPU-seconds
+* against 167 to 206 in that run, which shared the machine with about ten
+* others (design runs at tt, extracted core).
 
 * supplies and inputs
 vdd vdd 0 {vdd}
@@ -60,10 +62,9 @@ xcore vref 0 vdd vcas
 + vfvs fvs_core
 cw_vfvs vfvs 0 60f $ estimated wire from the core to the comparator
 xcomparator vtap vfvs vdd 0 vbp vbn decision comparator
-xoutstage decision vdd 0 vref vbn vbp nchg vfvs vout outstage
+xclamp vfvs 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the output stage's clamp, off
 xbias ibias vdd 0 vbn vbp vcas bias
 vtap vtap 0 0
-vnchg nchg 0 {vdd}
 
 * Newton from the previous point does not converge at a new code, so each
 * point goes straight to gmin stepping, in steps of 100. The Newton limit
