@@ -343,19 +343,20 @@ Each failure met while designing, with its cause and fix.
 39. **Idle gates filled every operating point and time step.** With the
     sweep decodes mended (note 38) the fresh-clone CI run of f488405 still
     took 211 CPU-minutes. The CPU time of each ngspice run there put the
-    step bench first among the DC sweeps: its nine runs took 1,665 CPU-seconds, six
-    times the core_steps bench on the same drawn core. Design runs of the
-    step deck at tt (64 codes, extracted core) took 159 CPU-seconds with
-    the whole detector, 93 without the divider and the change detector,
-    which are idle with VBAT at 0 V and a code held, and 44 without the
-    comparator too; VFVS agreed within 0.3 uV. The decoder alone was 278
-    of the detector's transistors, because Yosys mapped each select pair
-    to inverted-input AND and OR cells of eight to ten transistors. Fix:
-    the step bench leaves out the divider, the change detector and the
-    output stage but for its clamp, and keeps the comparator as the load
-    of VFVS, and the decoder maps to NOR3 gates with inverters (146 transistors). The
-    decoder's saving alone was not measured apart from other runs sharing
-    the machine; the CI time that followed is in the README.
+    step bench first among the DC sweeps: its nine runs took 1,665
+    CPU-seconds, six times the core_steps bench on the same drawn core.
+    Design runs of the step deck at tt (64 codes, extracted core) took 159
+    CPU-seconds with the whole detector, 93 without the divider and the
+    change detector, which are idle with VBAT at 0 V and a code held, and 44
+    without the comparator too; VFVS agreed within 0.3 uV. The decoder alone
+    was 278 of the detector's transistors, because Yosys mapped each select
+    pair to inverted-input AND and OR cells of eight to ten transistors.
+    Fix: the step bench leaves out the divider, the change detector and the
+    output stage but for its clamp, and keeps the comparator as the load of
+    VFVS, and the decoder maps to NOR3 gates with inverters (146
+    transistors). The decoder's saving alone was not measured apart from
+    other runs sharing the machine; the CI time that followed is in the
+    README.
 40. **VOUT rose within a blank with a 100 us step limit at ss_cold.** To
     save CPU time, code_change_vout was run with a 100 us step limit in
     place of 50 us. At tt the figures agreed within 1 uV, but at ss_cold,

@@ -21,39 +21,40 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit 7231834, in
+corners, from the fresh-clone CI run (`.ci/run`) of commit f466ba0, in
 which `signoff run signoff/chitre.toml` simulated the FVS core extracted
 from its layout (capacitance only) and the other blocks as schematics. The
-datasheet's table adds the columns of `make schematic-run` (every block as
-a schematic) on the same circuits. A row with several temperatures
+datasheet's table holds the CI run of commit 7231834 with the columns of
+`make schematic-run` (every block as a schematic) on those circuits, before
+the decoder was mapped to NOR3 gates; it was not run again. A row with several temperatures
 shows its worst value, a reported row its largest, and a row held at the
 typical corner shows no value elsewhere. signoff keeps no value of
 code_change_settle in that run, because its ss_cold window gave none
-(VFVS 1.65 mV from its level at the end of the (8,0) to low-range
-window); the bench printed 2.69 ms at tt and 2.56 ms at ff_hot. The table is written by `tools/results_table.py`.
+(VFVS 1.68 mV from its level at the end of the (8,0) to low-range
+window). The table is written by `tools/results_table.py`.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
 | step_min | at least 3.125 mV | 6.078 | 6.070 | 6.082 |
 | step_max | at most 9.375 mV | 6.396 | 6.505 | 6.328 |
-| threshold_high | 4184 to 4254 mV | 4211.4 | 4212.0 | 4209.8 |
+| threshold_high | 4184 to 4254 mV | 4211.6 | 4211.8 | 4209.8 |
 | threshold_low | 1780 to 1820 mV | 1799.0 | 1798.0 | 1797.8 |
-| mismatch | at most 25 mV | 11.40 | no value | no value |
-| mismatch_stretch | at most 14 mV (stretch) | 11.40 | no value | no value |
-| hysteresis_high | reported | 25.20 | 31.20 | 24.40 |
-| hysteresis_low | reported | 16.00 | 20.49 | 15.20 |
-| delay_rise_high | at most 200 us | 104.9 | 114.8 | 95.40 |
-| delay_fall_high | at most 200 us | 96.38 | 109.7 | 82.64 |
-| delay_rise_low | at most 200 us | 96.40 | 107.2 | 89.56 |
-| delay_fall_low | at most 200 us | 91.97 | 102.4 | 79.05 |
-| startup | at most 0.2 V | 0.0119 | 0.0170 | 0.0065 |
-| ready | at most 10 ms | 3.347 | 3.973 | 2.872 |
-| idd | at most 250 nA | 45.29 | no value | no value |
-| idd_stretch | at most 120 nA (stretch) | 45.29 | no value | no value |
+| mismatch | at most 25 mV | 8.372 | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 8.372 | no value | no value |
+| hysteresis_high | reported | 25.20 | 31.20 | 24.80 |
+| hysteresis_low | reported | 16.00 | 20.40 | 15.20 |
+| delay_rise_high | at most 200 us | 104.9 | 114.8 | 95.99 |
+| delay_fall_high | at most 200 us | 96.38 | 109.7 | 86.73 |
+| delay_rise_low | at most 200 us | 96.60 | 107.4 | 89.56 |
+| delay_fall_low | at most 200 us | 91.97 | 102.5 | 79.05 |
+| startup | at most 0.2 V | 0.0119 | 0.0174 | 0.0065 |
+| ready | at most 10 ms | 3.349 | 3.973 | 2.849 |
+| idd | at most 250 nA | 45.22 | no value | no value |
+| idd_stretch | at most 120 nA (stretch) | 45.22 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
 | function_typical | at most 0 | 0 | no value | no value |
 | function | at most 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | 0.6030 | 0.6110 | 1.048 |
+| model_agreement | at most 10 mV | 0.5980 | 0.4430 | 1.047 |
 | logic_bench | at most 0 | 0 | no value | no value |
 | logic_reset | at most 0 | 0 | no value | no value |
 | flow_violations | at most 0 | 0 | no value | no value |
@@ -63,14 +64,14 @@ window); the bench printed 2.69 ms at tt and 2.56 ms at ff_hot. The table is wri
 | code_change_settle | at most 10 ms | no value | no value | no value |
 | code_change_vout_high | at most 0.2 V | 0.0035 | 0.0030 | 0.0038 |
 | code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0007 |
-| startup_vref_late | at most 0.2 V | 0.0091 | 0.0176 | 0.0070 |
-| startup_no_ibias | at most 0.2 V | 0.0097 | 0.0170 | 0.0065 |
+| startup_vref_late | at most 0.2 V | 0.0116 | 0.0165 | 0.0070 |
+| startup_no_ibias | at most 0.2 V | 0.0118 | 0.0173 | 0.0065 |
 | startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
 | release_level | reported | 1.409 | 1.555 | 1.287 |
 | unpowered_vdd | reported | 0.0000 | -0.0000 | -0.0000 |
 | supply_ripple | at most 0 | 0 | 0 | 0 |
 | ripple_vfvs_swing | reported | 0.9405 | 0.8041 | 0.5758 |
-| ripple_vfvs_shift | reported | 0.0030 | -0.0053 | -0.0009 |
+| ripple_vfvs_shift | reported | 0.0029 | -0.0038 | -0.0009 |
 
 The drawn core alone is judged by `signoff run signoff/fvs_core.toml`, which
 passed in the same CI run: zero DRC errors in KLayout's and Magic's decks,
@@ -112,20 +113,19 @@ on the open list `signoff/pending`.
     make layout       # draw the FVS core into build/gds/fvs_core.gds (layout/fvs_core.py with the kit's Magic device generators)
     make test         # what CI runs: unit tests, signoff run signoff/chitre.toml, then signoff run signoff/fvs_core.toml
 
-CI time is not within its aims of 30 minutes on 8 cores and 180
-CPU-minutes (user and system time of `/usr/bin/time -v`), and the
-project would not land on a 2-core machine. The fresh-clone `.ci/run` of
-commit 7231834 on 8 cores, with an empty HOME and nothing else running,
-passed in 34.8 minutes and 14,054 CPU-seconds (234 CPU-minutes):
-`signoff/fvs_core.toml` ended SIGNOFF PASS and `signoff/chitre.toml`
-SIGNOFF OPEN, with only code_change_settle open and the three planted
-faults caught. The runs vary by tens of percent on this machine: the
-run of b371a7c before it took 33.3 minutes and 226 CPU-minutes, and in
-it the runs of the core_steps bench, unchanged since the run of 8b8b9e3
-(30.3 minutes, 206 CPU-minutes, which ended SIGNOFF FAIL on chitre,
-design failures, note 36), summed 31 % more wall time than there. The run of 6ade064
-took 54.4 minutes and 389 CPU-minutes. What the time goes to, and what
-was changed, is in the design review table, row D1.
+CI time is not within its aim of 180 CPU-minutes (user and system time of
+`/usr/bin/time -v`), which leaves room on a 2-core machine, and meets its
+aim of 30 minutes on 8 cores. The fresh-clone `.ci/run` of commit f466ba0
+on 8 cores, with an empty HOME and nothing else running, passed in 27.95
+minutes and 11,338 CPU-seconds (189 CPU-minutes): `signoff/fvs_core.toml`
+ended SIGNOFF PASS and `signoff/chitre.toml` SIGNOFF OPEN, with only
+code_change_settle open and the three planted faults caught. The run of
+af05d70 just before it, whose step bench was slower, passed in 26.6
+minutes and 178 CPU-minutes, and that of f488405 took 31.3 minutes and
+211 CPU-minutes. The runs vary by tens of percent on this machine: the
+unchanged core_steps bench used 24 % more CPU time in the run of af05d70
+than in that of f488405. What the time goes to, and what was changed, is
+in the design review table, row D1.
 
 `make` writes the plot to `doc/vout_vbat_typical.png` (generated by
 `tools/typical.py`). It first installs, with pip, whichever of NumPy, gdstk
