@@ -2,7 +2,7 @@
 
 * One DC sweep of the code number n = 1..64, VFVS rising with n:
 * n = 8*(i-1) + 8 - j, so I = floor((n-1)/8) and J = 7 - mod(n-1, 8).
-* VBAT sits at 0 V, so the comparator only loads VFVS.
+* The tap sits at VSS, so the comparator only loads VFVS.
 
 * The blocks are wired as in the top level, less three that are idle with
 * VBAT at 0 V and a code held in each operating point. The divider holds the
