@@ -366,3 +366,17 @@ Each failure met while designing, with its cause and fix.
     50 us the same run held VOUT below 0.3 mV. The cause was not traced;
     the keeper had flipped before with a 50 us step when it drew from the
     rails (note 35). Fix: the bench keeps 50 us.
+41. **Device bypass gave a false ready time at ss_cold.** To save CPU
+    time, ngspice's device bypass (``.option bypass=1``, which keeps a
+    device's last evaluation while its terminal voltages move less than the
+    tolerances) was tried in the transient benches. A model ramp at tt ran
+    in 11.5 CPU-seconds in place of 28.5, but a threshold run at tt saved
+    only 17 % of its CPU time, and the figures moved: the ready time at
+    ss_cold read 23.6 ms in place of 3.97 ms, the (8,5) high threshold and
+    hysteresis at ss_cold moved by 0.4 and 0.8 mV, and the delays by up to
+    2.3 us; VFVS jumped by 4 uV in the first time step of every run (signoff
+    sim design runs and reruns of run-folder decks, extracted core, against
+    the fresh-clone CI run of f466ba0). The
+    picoampere nodes of the subtractor and the hold change by less than the
+    tolerances between iterations and still matter. Fix: no deck sets
+    bypass.
