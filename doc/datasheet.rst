@@ -71,7 +71,7 @@ settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
 and starts a blank of about ten hold delays (33.6 ms at tt, 33.1 ms at
 ss_cold and 33.3 ms at ff_hot, code_change_vout in the fresh-clone CI run
-of commit 7231834, extracted core). During
+of commit c0b3052, extracted core). During
 the blank VOUT keeps the level it had before the change, and when the
 blank ends it follows the new comparison. A change during the power-on
 hold restarts the hold instead. A change of RNG is not blanked.
@@ -88,7 +88,7 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit 7231834 (``signoff run signoff/chitre.toml``), with the
+CI run of commit c0b3052 (``signoff run signoff/chitre.toml``), with the
 FVS core extracted from its layout and the other blocks as schematics. The
 sch columns come from ``make schematic-run`` (every block as a schematic)
 on the same circuits. That run leaves out the model, logic, flow,
@@ -112,7 +112,7 @@ VDD ramp until VOUT is valid with VBAT one step above the threshold. The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
 fvs_steps value of the same code, corner and temperature, in the
-fresh-clone CI run of commit 7231834 (extracted core).
+fresh-clone CI run of commit c0b3052 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -124,20 +124,20 @@ fresh-clone CI run of commit 7231834 (extracted core).
    * - tt
      - 3.35 ms
      - 3.1 ms
-     - 2.8 ms
+     - 2.9 ms
    * - ss_cold
      - 3.97 ms
      - 6.0 ms
-     - not within 25 ms (2.3 mV low at 25 ms)
+     - not within 25 ms (2.4 mV low at 25 ms)
    * - ff_hot
-     - 2.87 ms
+     - 2.85 ms
      - 1.0 ms
      - 1.0 ms
 
 The times are counted from the end of the ramp. At ss_cold the (8,0) code
-uses the subtractor with the least current, and VFVS is still 2.3 mV
-(21 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
-reports a battery that is up to 21 mV below the threshold as good until
+uses the subtractor with the least current, and VFVS is still 2.4 mV
+(22 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
+reports a battery that is up to 22 mV below the threshold as good until
 then.
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
@@ -163,7 +163,7 @@ of 9.50 mV (seed 20261222). The record was made on the circuits of commit
 9c90450 and was not repeated after the comparator's hysteresis source and
 the output stage changed. The transistor mismatch row of the CI run named
 in Section 4 (30 samples of the whole detector) gives a sigma of
-11.40 mV.
+8.37 mV.
 
 7 Figures
 ---------

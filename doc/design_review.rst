@@ -167,7 +167,7 @@ open list ``signoff/pending``.
      - ``make`` stops on a fresh machine because matplotlib is missing
      - serious
      - ``make`` installs whichever of NumPy, gdstk and matplotlib Python cannot import
-     - ``make`` on a fresh clone with an empty HOME
+     - ``make`` on a fresh clone with an empty HOME: passed for commit c0b3052 in 5.5 minutes (README)
    * - D7
      - VDD ripple inside the supply range reaches VFVS through the deep n-well (513 fF to each vsub) and the comparator pair's drains through its n-well
      - serious

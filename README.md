@@ -21,12 +21,12 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit f466ba0, in
-which `signoff run signoff/chitre.toml` simulated the FVS core extracted
-from its layout (capacitance only) and the other blocks as schematics. The
-datasheet's table holds the CI run of commit 7231834 with the columns of
-`make schematic-run` (every block as a schematic) on those circuits, before
-the decoder was mapped to NOR3 gates; it was not run again. A row with several temperatures
+corners, from the fresh-clone CI run (`.ci/run`) of commit c0b3052 on 8
+cores, in which `signoff run signoff/chitre.toml` simulated the FVS core
+extracted from its layout (capacitance only) and the other blocks as
+schematics; the CI run of f466ba0 before it gave the same printed figures.
+The datasheet's table holds the same CI run with the columns of `make
+schematic-run` (every block as a schematic) on the same circuits. A row with several temperatures
 shows its worst value, a reported row its largest, and a row held at the
 typical corner shows no value elsewhere. signoff keeps no value of
 code_change_settle in that run, because its ss_cold window gave none
@@ -83,11 +83,11 @@ over the 63 steps of the extracted core, is given below.
 |---|---|---|---|---|
 | core_steps | at most 3.125 mV | 0.1719 | 0.2522 | 0.1675 |
 
-The typical run (`make` on a fresh clone of commit 9e43c7d with an empty
-HOME, tt, extracted core, 8.0 minutes) puts the threshold within 9.2 mV of
+The typical run (`make` on a fresh clone of commit c0b3052 with an empty
+HOME, tt, extracted core, 5.5 minutes) puts the threshold within 9.1 mV of
 its ideal value at seven codes: +9.1 mV at (1,7) high, +0.2 mV at (4,3)
-high, -7.3 mV at (8,5) high, -8.2 mV at (8,0) high, +4.6 mV at (1,7) low,
--1.2 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
+high, -7.2 mV at (8,5) high, -8.1 mV at (8,0) high, +4.6 mV at (1,7) low,
+-1.1 mV at (6,0) low and -2.7 mV at (8,0) low. Its plot of VOUT
 against VBAT is `doc/vout_vbat_typical.png`. The datasheet, in `doc/`, gives
 the full characteristics.
 
@@ -141,7 +141,8 @@ the leakage of M1's isolated p-well at 85 C and the VFVS shift that it
 causes (the p-well leakage record). `make model` compiles the
 Verilog-A model with OpenVAF, `make logic-bench` and `make flow` run the
 decoder's testbenches and its OpenROAD flow, `make schematic-run` repeats
-the detector's benches with every block as a schematic, and `make
+the detector's benches with every block as a schematic (it ends with exit
+status 1, because code_change gives no value at ss_cold, as in CI), and `make
 datasheet` writes the datasheet's table and figures (`tools/results_table.py`,
 `tools/datasheet_plots.py`, matplotlib needed) from a sign-off run.
 
