@@ -5,24 +5,12 @@
 
 import argparse
 import os
-import struct
-import subprocess
 import sys
-import zlib
 
 import gdstk
 
-# ============================================================================
-# Kit layers
-# ============================================================================
-
-NWELL, DNWELL = (64, 20), (64, 18)
-TAP = (65, 44)
-LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-NSDM, PSDM = (93, 44), (94, 20)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PRBOUNDARY = (235, 4)
+from drawing import (DNWELL, MET1, MET2, MET3, NSDM, NWELL, PSDM, Device, Drawing, generate,
+                     picture, place)
 
 # ============================================================================
 # Devices from the kit's Magic generators
@@ -41,190 +29,6 @@ DEVICES = {
     "switch_p":  ("pfet_01v8",     "w 0.42 l 1 nf 1"),
     "unit":      ("res_xhigh_po_0p35", "w 0.35 l 42.4 guard 0"),
 }
-
-MAGIC_SCRIPT = """\
-proc device {name generator parameters} {
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    set all [dict merge [sky130::sky130_fd_pr__${generator}_defaults] $parameters]
-    sky130::sky130_fd_pr__${generator}_draw $all
-    save $name
-    gds write $name.gds
-}
-"""
-
-
-def generate(folder):
-    os.makedirs(folder, exist_ok=True)
-    lines = [MAGIC_SCRIPT]
-    for name, (generator, parameters) in DEVICES.items():
-        rails = "" if generator.startswith("res") else " viagl 100 viagr 100"
-        lines.append(f"device fvs_core_{name} {generator} {{{parameters}{rails}}}")
-    lines.append("quit -noprompt")
-    with open(os.path.join(folder, "devices.tcl"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
-    with open(os.path.join(folder, "magic.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "devices.tcl"],
-                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True,
-                       stdin=subprocess.DEVNULL)
-
-
-class Device:
-    """A generated device cell with its metal-1 strips, gate pads and ring rails."""
-
-    def __init__(self, folder, name):
-        library = gdstk.read_gds(os.path.join(folder, f"fvs_core_{name}.gds"))
-        self.cell = next(cell for cell in library.cells if cell.name == f"fvs_core_{name}")
-        self.cell.filter([PRBOUNDARY])
-        boxes = sorted((tuple(map(float, polygon.bounding_box()[0] + polygon.bounding_box()[1]))
-                        for polygon in self.cell.polygons if (polygon.layer, polygon.datatype) == MET1))
-        if name == "unit":
-            self.ends = boxes
-            return
-        tall = max(box[3] - box[1] for box in boxes)
-        rails = [box for box in boxes if box[3] - box[1] == tall]
-        self.rails = (rails[0], rails[-1])
-        rest = [box for box in boxes if box not in self.rails]
-        strip_top = max(box[3] for box in rest if box[1] < 0 < box[3])
-        self.strips = [box for box in rest if box[1] < 0 < box[3]]
-        self.top_pads = [box for box in rest if box[1] > strip_top - 1e-6]
-        self.bottom_pads = [box for box in rest if box[3] < -strip_top + 1e-6]
-        self.box = tuple(map(float, self.cell.bounding_box()[0] + self.cell.bounding_box()[1]))
-
-
-# ============================================================================
-# Drawing helpers
-# ============================================================================
-
-class Drawing:
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.verticals = []
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        x, y = round(x, 2), round(y, 2)
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via1(self, x, y):
-        self.square(MET1, x, y, 0.32)
-        self.square(VIA1, x, y, 0.15)
-        self.square(MET2, x, y, 0.32)
-
-    def via2(self, x, y):
-        self.square(MET2, x, y, 0.4)
-        self.square(VIA2, x, y, 0.2)
-        self.square(MET3, x, y, 0.4)
-
-    def stack(self, x, y):
-        self.via1(x, y)
-        self.via2(x, y)
-
-    def hline(self, layer, x0, x1, y, width=0.4):
-        self.rect(layer, x0, y - width / 2, x1, y + width / 2)
-
-    def vertical(self, x, y0, y1, net):
-        """A metal-3 riser; risers of two nets closer than 0.7 um in x are refused."""
-        low, high = min(y0, y1), max(y0, y1)
-        for other_x, other_low, other_high, other_net in self.verticals:
-            if abs(other_x - x) < 0.7 and low < other_high and other_low < high \
-                    and other_net != net:
-                raise SystemExit(f"risers of {net} and {other_net} collide near x = {x:.2f}")
-        self.verticals.append((x, low, high, net))
-        self.rect(MET3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-
-    def label(self, layer, x, y, text):
-        kind = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (x, y), layer=kind[0], texttype=kind[1]))
-
-    def tap_strip(self, x0, x1, y, implant, vertical=False):
-        """A tap 0.5 um wide from x0 to x1 at y (or from y0 to y1 at x) with
-        contacts up to metal 1."""
-        def box(layer, start, end, half):
-            if vertical:
-                self.rect(layer, y - half, start, y + half, end)
-            else:
-                self.rect(layer, start, y - half, end, y + half)
-
-        for layer in (TAP, LI, MET1):
-            box(layer, x0, x1, 0.25)
-        box(implant, x0 - 0.125, x1 + 0.125, 0.375)
-        count = int((x1 - x0 - 0.4) / 0.51) + 1
-        for index in range(count):
-            along = x0 + 0.285 + index * 0.51
-            for layer in (LICON, MCON):
-                if vertical:
-                    self.square(layer, y, along, 0.17)
-                else:
-                    self.square(layer, along, y, 0.17)
-
-
-def place(drawing, device, x, y):
-    drawing.cell.add(gdstk.Reference(device.cell, (x, y)))
-    return Placed(drawing, device, x, y)
-
-
-class Placed:
-    """A placed device: straps, gate bars and dummy ties in top-cell coordinates."""
-
-    def __init__(self, drawing, device, x, y):
-        self.drawing, self.device, self.x, self.y = drawing, device, x, y
-
-    def strip_x(self, index):
-        box = self.device.strips[index]
-        return self.x + (box[0] + box[2]) / 2
-
-    def rail_x(self, side):
-        box = self.device.rails[side]
-        return self.x + (box[0] + box[2]) / 2
-
-    def strap(self, local_y, strips=(), rails=False, x0=None, x1=None):
-        """A metal-2 strap across the device, with vias on the strips named."""
-        y = self.y + local_y
-        for index in strips:
-            self.drawing.via1(self.strip_x(index), y)
-        if rails:
-            for side in (0, 1):
-                self.drawing.via1(self.rail_x(side), y)
-        left = self.rail_x(0) - 0.16 if x0 is None else x0
-        right = self.rail_x(1) + 0.16 if x1 is None else x1
-        self.drawing.rect(MET2, left, y - 0.2, right, y + 0.2)
-        return y
-
-    def pads(self, edge):
-        return self.device.top_pads if edge > 0 else self.device.bottom_pads
-
-    def gate_bar(self, edge, first, last):
-        """Joins gate pads FIRST to LAST on metal 1 at the top (+1) or bottom (-1) edge."""
-        pads = self.pads(edge)
-        low = min(pads[first][1], pads[last][1])
-        high = max(pads[first][3], pads[last][3])
-        self.drawing.rect(MET1, self.x + pads[first][0], self.y + low,
-                          self.x + pads[last][2], self.y + high)
-        return self.y + (low + high) / 2
-
-    def dummy_ties(self, edge):
-        """Ties the outer gates to the outer strips, so each dummy has one net."""
-        pads, strips, d = self.pads(edge), self.device.strips, self.drawing
-        for pad, strip in ((pads[0], strips[0]), (pads[-1], strips[-1])):
-            if edge > 0:
-                d.rect(MET1, self.x + strip[0], self.y + strip[3], self.x + strip[2], self.y + pad[3])
-            else:
-                d.rect(MET1, self.x + strip[0], self.y + pad[1], self.x + strip[2], self.y + strip[1])
-            d.rect(MET1, self.x + min(strip[0], pad[0]), self.y + pad[1],
-                   self.x + max(strip[2], pad[2]), self.y + pad[3])
-
-    def pad_centre(self, edge, index=0):
-        pad = self.pads(edge)[index]
-        return self.x + (pad[0] + pad[2]) / 2, self.y + (pad[1] + pad[3]) / 2
-
 
 # ============================================================================
 # Floorplan
@@ -250,7 +54,8 @@ def track_y(net):
 
 
 def build(folder, output):
-    devices = {name: Device(folder, name) for name in DEVICES}
+    devices = {name: Device(folder, "fvs_core", name, resistor=(name == "unit"))
+               for name in DEVICES}
     library = gdstk.Library("fvs_core", unit=1e-6, precision=5e-9)
     top = library.new_cell("fvs_core")
     for device in devices.values():
@@ -263,7 +68,6 @@ def build(folder, output):
     # ------------------------------------------------------------------------
     unit = devices["unit"]
     pad_low, pad_high = unit.ends[0], unit.ends[1]
-    top_pad_y = (pad_high[1] + pad_high[3]) / 2
     bottom_pad_y = (pad_low[1] + pad_low[3]) / 2
     units = 98
     unit_x = [STRING_X + index * UNIT_PITCH for index in range(units)]
@@ -523,43 +327,6 @@ def build(folder, output):
     return top
 
 
-# ============================================================================
-# Picture
-# ============================================================================
-
-PICTURE_SCRIPT = """\
-import pya
-view = pya.LayoutView()
-view.load_layout({gds!r}, 0)
-view.load_layer_props({lyp!r})
-view.max_hier()
-view.zoom_fit()
-view.save_image({png!r}, 1200, 1080)
-"""
-
-
-def picture(gds, png):
-    """Writes a PNG of the layout through KLayout in batch mode."""
-    lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    scratch = os.path.join(os.path.dirname(os.path.abspath(gds)), "render.py")
-    with open(scratch, "w") as handle:
-        handle.write(PICTURE_SCRIPT.format(gds=os.path.abspath(gds), lyp=lyp, png=os.path.abspath(png)))
-    subprocess.run(["klayout", "-zz", "-r", scratch], check=True, stdin=subprocess.DEVNULL)
-    note(png, "Software", "layout/fvs_core.py with KLayout")
-
-
-def note(png, key, text):
-    """Adds a tEXt chunk after the PNG header chunk."""
-    with open(png, "rb") as handle:
-        data = handle.read()
-    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
-    header_end = 8 + 4 + 4 + 13 + 4
-    with open(png, "wb") as handle:
-        handle.write(data[:header_end] + chunk + data[header_end:])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the FVS core layout.")
     parser.add_argument("--build", default="build/fvs_core", help="folder for the device cells")
@@ -567,10 +334,10 @@ def main(argv=None):
     parser.add_argument("--png", help="also write a picture of the layout")
     options = parser.parse_args(argv)
 
-    generate(options.build)
+    generate(options.build, "fvs_core", DEVICES)
     build(options.build, options.output)
     if options.png:
-        picture(options.output, options.png)
+        picture(options.output, options.png, "layout/fvs_core.py")
     return 0
 
 
