@@ -50,6 +50,45 @@ The macro has the pins below.
      - output
      - high while VBAT is above the threshold
 
+VREF feeds the core's string and the deep n-well under the subtractors.
+The table below gives its load, from ``make vref-current`` (the VREF
+current record beside this datasheet). The string current comes from the
+extracted core at codes (1,0) and (8,0), which agree within 1 pA. The well's
+leakage and capacitance at 0.6 V come from the kit's deep n-well diode in
+the nonfet corner libraries (91,096 um2 and 1,247 um of edge as drawn),
+because extraction gives the well no diode, so no bench simulates them.
+ngspice drops the poly resistor's temperature coefficient, so the string
+current moves only with the process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - String current
+     - Well leakage at -40, 27, 85 C
+     - Well capacitance
+     - Largest VREF current
+   * - tt
+     - 20.0 nA
+     - 0.0, 0.004, 4.96 nA
+     - 5.8 pF
+     - 25.0 nA
+   * - ss_cold (ss)
+     - 17.4 nA
+     - 0.0, 0.004, 4.96 nA
+     - 6.9 pF
+     - 22.4 nA
+   * - ff_hot (ff)
+     - 23.5 nA
+     - 0.0, 0.004, 4.96 nA
+     - 4.7 pF
+     - 28.5 nA
+
+A source impedance of at most 35 kOhm keeps the drop at VREF under 1 mV
+(28.5 nA at ff, 85 C), which is 7.5 mV at the highest threshold. With a
+reference of 1 MOhm output impedance, the well's leakage alone would lower
+VREF by 5 mV at 85 C.
+
 3 Operation
 -----------
 
@@ -204,6 +243,8 @@ run named in Section 4 (extracted core).
   with estimated wire loads; the decoder alone went through the OpenROAD
   flow.
 * Noise was not simulated. ngspice devices are silent in transient.
+* The deep n-well diode on VREF is in no netlist (Section 2 gives its
+  load from the kit's diode model).
 * The isolated p-well diode of each M1 is in neither the schematic nor the
   extracted netlist, because the kit's continuous library gives it no
   current. The nonfet corner library gives 57.6 to 62.3 pA at 85 C for 0.1

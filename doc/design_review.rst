@@ -139,10 +139,10 @@ open list ``signoff/pending``.
      - The model takes VFVS gain and offset, divider ratio, tap leakage, comparator offset and hysteresis from block runs at the same corner
      - model bench with row model_agreement at every corner; planted fault divider_unit_short moves the fitted ratio and is caught by threshold_high
    * - D1
-     - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine, because the sweep benches decode their codes with ``floor()`` of arguments that land exactly on integers, so gmin stepping converges at a wrong code and falls back to slow true stepping
+     - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine
      - serious
-     - Every decode has half a step of margin and the sweep decks set ``noopiter gminfactor=100``; detect allows 1000 Newton iterations a gmin step (``itl2``), while fvs_steps, core_steps and the model's core keep the default of 50 (with 1000 the fvs_steps sweep at ff_hot and -40 C ran past the 30-minute limit in the fresh-clone CI run of commit 5432f34, and once the stacks below were gone 1000 made the core sweeps slower, design failures, note 38). Design runs on the extracted core then found that every DC operating point of the detector was slowed by bias stacks with inner nodes at picoamperes: eight codes of the fvs_steps deck took 80 s at tt with the outstage's fourteen-device blank stack and 25 s with the outstage before the blank. The blank now charges from a 1:16 mirror and the comparator's hysteresis current comes from a 1:5 mirror, with no inner node (design failures, notes 34 and 37); the eight codes then took 2,854 Newton iterations in place of 3,789 with the blank mirror alone, with VFVS unchanged to 0.06 uV (diagnosis runs of that deck, schematic core). The blank's keeper draws from the stage's starved sources (note 35). The supply_ripple bench runs one detector a side, in two runs side by side, with a truncation-error factor (``trtol``) of 20, which at tt moved VFVS's swing by 0.4 uV and its mean shift by 4 uV against the default of 7 (design runs, extracted core). No deck uses the KLU solver, which was 15 to 25 % faster but settled the model bench's detector in a false state (note 36). Step limits: start-up benches 20 us (with 50 us the start-up peak at ss_cold read 11.4 mV in place of 17.1 mV, a design run against the fresh-clone CI run of 8b8b9e3, extracted core), ready, sweep, code_change and code_change_vout 50 us, slow ramp 500 us, delay ramps 10 us, with the delay benches' static windows narrowed, each after design runs. The threshold and model ramps keep 20 us, where 50 us saved no time. The kit's poly resistor carries its body as a voltage-dependent expression, which ngspice evaluates with its derivatives at every Newton iteration, about 8 us each: a chain of 134 kit resistors took 6.0 s of load time over 4,014 iterations, 4.5 s with the same body written out in the deck, 0.74 s with a one-term expression and 0.05 s with a constant body (diagnosis runs). The core's 98 string units and the divider's 36 segments hold 134 of them, and they take about two thirds of each iteration of the detector: a model ramp at tt took 25 CPU-seconds, and 8.8 with the resistor bodies made constant, with the same 3,300 iterations to within 10 % (a diagnosis rerun of that run-folder deck from the fresh-clone CI run of f466ba0, extracted core). So the CPU time of every bench follows the number of resistor segments more than the number of transistors: leaving the change detector's 114 transistors out of a flat ramp did not change its load time. Device bypass (``bypass=1``) saved 17 % on a threshold run but gave a false ready time at ss_cold (design failures, note 41); step limits of 50, 100 and 200 us in place of 20 us in thr_85h at tt (reruns of the run-folder deck of a design run, extracted core), with the trips read from the simulator's own points, saved 1, 38 and 19 % of the iterations, and 100 us moved the hysteresis by 1.8 mV; transient iteration limits (``itl4``) did not change a single time point, and pivot tolerances, ``reltol=1e-3`` and other sweep orders did not shorten the detect sweep. The fresh-clone CI run of f488405 took 31.3 minutes and 211 CPU-minutes; the CPU time of each ngspice run in it (a timing wrapper around ngspice, outside the project) put the step bench first among the DC sweeps, at 1,665 CPU-seconds for nine runs. Since then the step bench holds the reference path without the divider, the change detector and the output stage, which are idle with VBAT at 0 V and a code held (the output stage's clamp stays, as drawn), with VFVS within 0.3 uV of the whole detector at 27 and 85 C and within 29 uV at -40 C; the decoder maps to NOR3 gates with inverters, 146 transistors in place of 278 (design failures, note 39); thr_85h ramps over 4.140 to 4.320 V in place of 4.099 to 4.339 V, 20 mV or more past every trip point of the corners, the mismatch samples and the planted faults, which moved the threshold by 0.2 mV or less; and code_change_vout's edges are 40 ms apart in place of 45 ms. Tried and not kept: one ramp up and straight back in the threshold benches moved the falling trip of thr_60l at ss_cold by 2.6 mV, a 1.75 to 1.85 V window for thr_60l moved it by 1.2 mV, a 100 us step in code_change_vout let VOUT rise within a blank at ss_cold (note 40), and ngspice's source stepping failed into a transient operating point. Not met: the final fresh-clone CI run of commit c0b3052 took 27.2 minutes on 8 cores, within the 30-minute aim, and 11,014 CPU-seconds (184 CPU-minutes), over the 180 CPU-minute aim; the same commit held to two cores (``taskset -c 0,1``) took 94.2 minutes, within a 2-core machine's 120, and 11,246 CPU-seconds (187 CPU-minutes) (README). The runs of f466ba0 and af05d70 took 189 and 178 CPU-minutes on 8 cores, and one model ramp deck at tt, run alone six times on this machine, took 18.4 to 33.5 CPU-seconds, so single runs vary by tens of percent; no margin is left for the divider and the comparator to be drawn, whose extracted segments and dummies add resistor bodies. Against the fresh-clone CI run of 6ade064, that of 7231834 moved the hysteresis at (8,5) high from 33.6 to 25.2 mV at tt (the hysteresis mirror gives a quarter less current), IDD from 42.9 to 45.3 nA (the two mirrors' feeds), the ready time at tt from 3.62 to 3.35 ms, the droop of code_change_vout_high from 0.7 to 3.5 mV (the starved keeper), VFVS's ripple swing at tt from 1.46 to 0.94 mV, the model's agreement by at most 0.19 mV, the delays by at most 4.3 us and the start-up peaks by at most 2.5 mV; the mismatch sigma went from 10.16 to 11.40 mV with the same seed (whether the changed device list gave the devices other random values was not checked); the steps, the VFVS error, the thresholds within 0.2 mV, the function counts and core_steps are unchanged in their printed digits
-     - decode test in the unit tests (every pin level at every point, with 1 nV of error either way); CPU and wall time of the fresh-clone CI run in the README
+     - Decodes with half a step of margin, bias mirrors with no inner node, a step bench without the idle blocks, a NOR3 decoder, step limits set by design runs and one code-change bench (design failures, notes 27, 33, 34, 37 to 39 and 42). KLU and device bypass gave false states and are not used (notes 36 and 41)
+     - CPU and wall time of the fresh-clone CI run in the README
    * - D2
      - VOUT is forced low for the hold timer at every change of I or J
      - serious

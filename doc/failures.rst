@@ -380,3 +380,24 @@ Each failure met while designing, with its cause and fix.
     picoampere nodes of the subtractor and the hold change by less than the
     tolerances between iterations and still matter. Fix: no deck sets
     bypass.
+42. **CI ran over its CPU budget.** The fresh-clone CI run of 5432f34
+    took 251 CPU-minutes, and after the mends of notes 27, 33, 34 and 37
+    to 39 the runs of f488405 and c0b3052 still took 211 and 184. The
+    kit's poly resistor carries its body as a voltage-dependent
+    expression, which ngspice evaluates with its derivatives at every
+    Newton iteration, about 8 us each: a chain of 134 kit resistors took
+    6.0 s of load time over 4,014 iterations, and 0.05 s with a constant
+    body (diagnosis runs). The core's string and the divider hold 134 of
+    them, about two thirds of each detector iteration, so the CPU time of
+    a bench follows its resistor segments more than its transistors. Step
+    limits were set from design runs (start-up 20 us, where 50 us moved
+    the ss_cold peak from 17.1 to 11.4 mV; ready, sweep and code change
+    50 us; slow ramp 500 us; delay ramps 10 us; threshold and model ramps
+    20 us, where 100 us moved the hysteresis by 1.8 mV), thr_85h ramps
+    over 4.140 to 4.320 V only, and supply_ripple runs one detector a side
+    with ``trtol=20``. Not kept: KLU (note 36), bypass (note 41), a 100 us
+    step in the code-change bench (note 40), source stepping, iteration
+    and pivot settings, and one threshold ramp up and straight back (2.6 mV
+    on thr_60l's falling trip at ss_cold). Fix: the two code-change benches
+    are one, and the CI time of each landing is measured in a fresh clone
+    and kept in the README.
