@@ -43,7 +43,7 @@ unit:
 signoff: logic layout
 	signoff run signoff/chitre.toml
 
-test: unit signoff signoff-core
+test: unit signoff signoff-core signoff-drawn
 
 clean:
 	rm -rf build

@@ -21,6 +21,7 @@ xcore vref vss vdd vcas
 + selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
 + vfvs fvs_core
 cw_vfvs vfvs vss 60f $ estimated wire from the core to the comparator
+cw_vtap vtap vss 30f $ estimated route from the divider to the comparator
 xcomparator vtap vfvs vdd vss vbp vbn decision comparator
 xoutstage decision vdd vss vref vbn vbp nchg vfvs vout outstage
 xchgdet i0 i1 i2 j0 j1 j2 vdd vss vbn vbp nchg chgdet

@@ -2,14 +2,18 @@
 * divider.sp    VBAT divider, nine 12 MOhm units and range switches
 * ----------------------------------------------------------------------------
 * Each 12 MOhm unit (0.35 x 1630 um) is drawn as four 407.5 um segments, so
-* its capacitance is spread along it. The kit model holds only the area part
-* (0.106 fF/um2), so the edge part (55.27 aF/um on each side, from the kit's
-* extraction rules) is added as wire load at every segment node.
+* its capacitance is spread along it. The kit model of the resistor holds
+* both the area part (0.106 fF/um2) and the edge part (50.4 aF/um in the
+* typical library, 45.1 to 58.3 in the others), half at each end of a
+* segment to the body: 56.8 fF a segment in the typical library. Magic's
+* extraction of the drawn divider keeps these devices and adds only the wire
+* coupling, so this schematic carries no separate capacitors (design
+* failures, note 43).
 
 .subckt divider vbat vss rng rngb vtap
 
 * string, bottom up
-xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ narrow for low capacitance, the tap still lags a 1 V/ms ramp by 35 to 55 us
+xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ narrow for low capacitance; the extracted tap lags a 1 V/ms ramp by 15 to 24 us (divider_lag)
 xr2 n2 n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr3 n3 n2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr4 n4 n3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
@@ -46,47 +50,8 @@ xr34 n34 n33 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr35 n35 n34 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr36 vbat n35 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 
-* edge capacitance, 2 x 407.5 um x 55.27 aF/um a segment
-ce1 n1 vss 45f
-ce2 n2 vss 45f
-ce3 n3 vss 45f
-ce4 n4 vss 45f
-ce5 n5 vss 45f
-ce6 n6 vss 45f
-ce7 n7 vss 45f
-ce8 n8 vss 45f
-ce9 n9 vss 45f
-ce10 n10 vss 45f
-ce11 n11 vss 45f
-ce12 n12 vss 45f
-ce13 n13 vss 45f
-ce14 n14 vss 45f
-ce15 n15 vss 45f
-ce16 n16 vss 45f
-ce17 n17 vss 45f
-ce18 n18 vss 45f
-ce19 n19 vss 45f
-ce20 n20 vss 45f
-ce21 n21 vss 45f
-ce22 n22 vss 45f
-ce23 n23 vss 45f
-ce24 n24 vss 45f
-ce25 n25 vss 45f
-ce26 n26 vss 45f
-ce27 n27 vss 45f
-ce28 n28 vss 45f
-ce29 n29 vss 45f
-ce30 n30 vss 45f
-ce31 n31 vss 45f
-ce32 n32 vss 45f
-ce33 n33 vss 45f
-ce34 n34 vss 45f
-ce35 n35 vss 45f
-ce36 vbat vss 22.5f
-
 * range switches
 * NMOS only, so no junction conducts while VDD is off and VBAT is present.
 xsh n4 rng vtap vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one-unit tap, L=2 for pA leakage
 xsl n8 rngb vtap vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two-unit tap
-cw_vtap vtap vss 30f $ estimated route to the comparator
 .ends divider

@@ -60,7 +60,8 @@ xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 * current from a 1:16 PMOS mirror fed by an NMOS unit on the bias line, so
 * the blank lasts about ten holds and outlasts the subtractor's 11 ms
 * settling tail at ss, -40 C: 33.6, 33.1 and 33.3 ms at tt, ss_cold and
-* ff_hot (code_change_vout design runs, extracted core). All mirror devices
+* ff_hot (design runs of the code-change bench that then stepped VOUT alone,
+* extracted core). All mirror devices
 * are w=1 l=20, clear of the narrow-width shift, so the ratio holds over
 * corners and temperature; the mirror has no inner node, where fourteen
 * hold sources in series slowed every operating point (design failures,
@@ -112,7 +113,8 @@ xca    a     vdd       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                      
 * with nanoamperes. With a full-strength keeper (w=0.42 l=1 from the rails)
 * the loop of a and vout could slew a across the supply within a 30 ns time
 * step, and after a Newton failure at the comparator's edge the simulator
-* settled in that flipped state (code_change_vout at ss_cold, design run).
+* settled in that flipped state (design run of the code-change bench that then
+* stepped VOUT alone, ss_cold).
 xmkp1  kp    vout p0   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pull-up, from the 5 nA source
 xmkp2  a     bon  kp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank
 xmkn2  a     bcut kn   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ on during a blank

@@ -70,17 +70,17 @@ current moves only with the process corner.
      - Largest VREF current
    * - tt
      - 20.0 nA
-     - 0.0, 0.004, 4.96 nA
+     - under 0.001, 0.004, 4.96 nA
      - 5.8 pF
      - 25.0 nA
    * - ss_cold (ss)
      - 17.4 nA
-     - 0.0, 0.004, 4.96 nA
+     - under 0.001, 0.004, 4.96 nA
      - 6.9 pF
      - 22.4 nA
    * - ff_hot (ff)
      - 23.5 nA
-     - 0.0, 0.004, 4.96 nA
+     - under 0.001, 0.004, 4.96 nA
      - 4.7 pF
      - 28.5 nA
 

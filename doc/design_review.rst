@@ -4,7 +4,9 @@ Design review table
 The table below holds the findings of the plan review (R1 to R8), of the
 second review of the plan (S1 to S5) and of the review of the first landed
 schematic (L1 to L8), the crossing runs (X1 to X3) and of the review of
-the landed detector with its drawn core (D1 to D7), in the project's words. Figures come from
+the landed detector with its drawn core (D1 to D7) and of the detector on
+the drawn core with the divider and comparator still schematics (T1 to T8),
+in the project's words. Figures come from
 ``signoff sim`` design runs on the schematic unless a row names the CI run
 of ``signoff run signoff/chitre.toml``. "Open" means the item stands in the
 open list ``signoff/pending``.
@@ -147,7 +149,7 @@ open list ``signoff/pending``.
      - VOUT is forced low for the hold timer at every change of I or J
      - serious
      - A code change after the release starts a blank of about ten hold delays, timed from the hold capacitor's twin charged at about a tenth of the hold current by a 1:16 PMOS mirror, during which both Schmitt stacks are cut from the output node and a keeper, starved by the stage's own 5 nA and 10 nA sources, holds VOUT. Power-up and a missing VREF still force VOUT low
-     - code_change_vout with rows code_change_vout_high and code_change_vout_low at every corner
+     - code_change (once the separate code_change_vout bench) with rows code_change_vout_high and code_change_vout_low at every corner
    * - D3
      - A third of the settling time constant is the self-cascode top's gate area
      - minor
@@ -173,3 +175,43 @@ open list ``signoff/pending``.
      - serious
      - The deep n-well, its ring and strips are tapped to VREF, above every p-well inside it, and the pair's n-well is tied to its tail. VFVS swing at ss_cold fell from 18.3 to 0.79 mV peak-to-peak (extracted core). On the unmended design the bench saw no wrong VOUT edge either, with VBAT 21.6 mV below the measured threshold at ss_cold, so the row alone would not catch the coupling coming back; the reported swing would
      - supply_ripple with row supply_ripple at every corner, VFVS swing and mean shift reported
+   * - T1
+     - The sign-off run takes 201 CPU-minutes, over the 200 that a 2-core machine allows within its 120 minutes, before the divider and the comparator are drawn
+     - serious
+     - One code-change transient measures VFVS settling, the tap and VOUT through the blanks, in place of two benches that both stepped the code (design failures, note 42)
+     - CPU and wall time of the fresh-clone CI run in the README
+   * - T2
+     - Row D1 ran to about 900 words
+     - minor
+     - Cut to its fix; its history is in the design failures, note 42
+     - none (text)
+   * - T3
+     - VREF carries the deep n-well's leakage and capacitance, which no netlist holds
+     - minor
+     - The VREF current record gives the string current of the extracted core and the kit diode's leakage over temperature: at most 28.5 nA (ff, 85 C), of which 4.96 nA is the well. The datasheet's pin section gives VREF's load and at most 35 kOhm of source impedance for under 1 mV of drop
+     - ``make vref-current`` (VREF current record)
+   * - T4
+     - The code-change row printed no figure at ss_cold: a range flip that turns the comparator left VFVS 1.7 mV off at the end of its 3 ms window
+     - minor
+     - The flips to and from the low range now sit at the end of the transient, at (1,7) with VBAT between the two thresholds, each with a 15 ms window
+     - code_change at every corner: RESULT_T4
+   * - T5
+     - VOUT rose within a blank with a 100 us step limit at ss_cold, cause untraced
+     - minor
+     - Traced at the output stage's nodes: numerical. In the step that crossed the comparator's own edge (which turned the right way), Newton settled on the other state of the keeper loop, a latch while the blank holds both Schmitt stacks cut; no current exists to start the node from the held state. The bench keeps 50 us, which holds by result; a flip reads as a failed code_change_vout_low row (design failures, note 40)
+     - the keeper flip record (code_change_vout of commit e69022b at ss_cold with 100 and 50 us, extracted core)
+   * - T6
+     - The supply-ripple row would not see the well coupling come back
+     - minor
+     - Own row ripple_vfvs_swing: VFVS peak-to-peak in the supply_ripple bench at most 3 mV at every corner (the unmended coupling gave 18.3 mV)
+     - supply_ripple with row ripple_vfvs_swing: RESULT_T6
+   * - T7
+     - The 30-sample sigma moves with the device list by more than its figures show
+     - minor
+     - The datasheet gives the 30-sample sigma with its sampling uncertainty (one standard error about 13 %, and the 95 % interval) beside the model's 10,000-sample figure
+     - thr_85h with 30 samples in the CI run; ``make yield`` (yield record)
+   * - T8
+     - With the divider drawn, its schematic's edge-capacitance loads (45 fF a segment) and route estimate go, and extraction must hold what they stood for
+     - minor
+     - Extraction holds it. The extracted divider keeps the kit resistor devices, whose model carries the area part and the edge part of the poly capacitance (50.4 aF/um a side in the typical library, against 55.27 in the kit's extraction rules), half at each end of a segment; Magic adds the wire coupling, 0.04 to 0.9 fF a pair. The schematic's loads had counted the edge part twice and are gone (design failures, note 43), so the extracted lag is not optimistic on this account. The sign-off corners load the typical resistor and capacitor library; the other libraries give up to 23 % more capacitance, and no lag run was made with them (worst extracted lag 23.6 us against 70). The top level keeps a 30 fF route estimate on the tap
+     - ``make segment-cap`` (segment capacitance record: 28.4 fF at each end in tt, 24.4 to 35.0 over hh, ll, hl and lh); divider_lag on the extracted divider (``signoff run signoff/divider.toml``)

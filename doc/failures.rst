@@ -363,9 +363,20 @@ Each failure met while designing, with its cause and fix.
     with VBAT one step below both thresholds, VOUT rose to VDD 3.6 ms
     after the change to (1,7) high and fell only when the blank ended, so
     code_change_vout_low read 1.62 V (design run, extracted core). With
-    50 us the same run held VOUT below 0.3 mV. The cause was not traced;
-    the keeper had flipped before with a 50 us step when it drew from the
-    rails (note 35). Fix: the bench keeps 50 us.
+    50 us the same run held VOUT below 0.3 mV. Cause, traced in the
+    keeper flip record (the output stage's nodes saved around the flip):
+    numerical. The flip came in the step that crossed the comparator's
+    own edge, which turned the right way (VOUT low asked, VOUT low
+    already); through it the blank held both Schmitt stacks cut and the
+    change pulse and clamp were low, so no current could start the
+    output node down. A 100 us step ending half-way down that edge was
+    followed by a 15.9 us step in which Newton settled on the other
+    state of the keeper loop, a latch while the blank runs: discharging
+    the node's 50 fF by 1.6 V in that step needs 5 nA, which the
+    keeper's 10 nA sink gives only in the flipped state. A step longer
+    than about 8 us can admit that state. Fix: the bench keeps 50 us,
+    which holds by result, not by margin; a flip reads as a failed
+    code_change_vout_low row, never as a pass.
 41. **Device bypass gave a false ready time at ss_cold.** To save CPU
     time, ngspice's device bypass (``.option bypass=1``, which keeps a
     device's last evaluation while its terminal voltages move less than the
@@ -401,3 +412,16 @@ Each failure met while designing, with its cause and fix.
     on thr_60l's falling trip at ss_cold). Fix: the two code-change benches
     are one, and the CI time of each landing is measured in a fresh clone
     and kept in the README.
+43. **The divider's edge capacitance was counted twice.** The schematic
+    divider carried an ideal 45 fF capacitor at each of its 36 segments
+    (the poly edge capacitance of the kit's extraction rules, 55.27 aF/um a
+    side) on the belief that the kit model held only the area part. The
+    kit model of the resistor holds both, the edge part at 50.4 aF/um in the
+    typical library (45.1 to 58.3 in the others), half at each end of the
+    segment: one 0.35 x 407.5 um segment has 28.4 fF at each end in the
+    typical library, 56.8 fF in all, of which 41.5 fF is edge (segment
+    capacitance record). The schematic lag
+    of 38.9 to 55.4 us (divider lag record of the schematic) was therefore
+    pessimistic. Fix: the ideal capacitors are gone; the extracted divider
+    keeps the kit devices, with their capacitance, and Magic adds the wire
+    coupling.

@@ -1,21 +1,26 @@
 # ----------------------------------------------------------------------------
-# layout.mk    Drawn FVS core, its picture and its sign-off
+# layout.mk    Drawn blocks, their pictures and their sign-off
 # ----------------------------------------------------------------------------
 
-LAYOUT_BUILD := build/fvs_core
-LAYOUT_GDS   := build/gds/fvs_core.gds
-LAYOUT_PNG   := doc/fvs_core_layout.png
+DRAWN := fvs_core divider comparator
 
-.PHONY: layout layout-picture signoff-core
+.PHONY: layout layout-picture signoff-core signoff-drawn
 
-layout: $(LAYOUT_GDS)
+layout: $(DRAWN:%=build/gds/%.gds)
 
-# Magic draws the kit devices into $(LAYOUT_BUILD), the script places and wires them.
-$(LAYOUT_GDS): layout/fvs_core.py | python-packages
-	python3 layout/fvs_core.py --build $(LAYOUT_BUILD) -o $@
+# Magic draws the kit devices into build/BLOCK, the script places and wires them.
+build/gds/%.gds: layout/%.py layout/drawing.py | python-packages
+	python3 layout/$*.py --build build/$* -o $@
 
 layout-picture: layout
-	python3 layout/fvs_core.py --build $(LAYOUT_BUILD) -o $(LAYOUT_GDS) --png $(LAYOUT_PNG)
+	for block in $(DRAWN); do \
+	    python3 layout/$$block.py --build build/$$block -o build/gds/$$block.gds \
+	        --png doc/$${block}_layout.png || exit 1; \
+	done
 
 signoff-core: layout
 	signoff run signoff/fvs_core.toml
+
+signoff-drawn: layout
+	signoff run signoff/divider.toml
+	signoff run signoff/comparator.toml

@@ -13,20 +13,30 @@ from tests.support import CASES, copy_case, measure, printed_figures, run_measur
 RUN_LOG = "run.log"
 
 VDD = 1.8
-EDGES = (1e-3, 46e-3, 91e-3)
 PINS = {
     (8, 0, 1): (1, 1, 1, 0, 0, 0, 1),
     (1, 7, 1): (0, 0, 0, 1, 1, 1, 1),
     (1, 7, 0): (0, 0, 0, 1, 1, 1, 0),
     (8, 0, 0): (1, 1, 1, 0, 0, 0, 0),
+    (1, 0, 1): (0, 0, 0, 0, 0, 0, 1),
 }
+
+# code sequences and edges of the code_change bench
 ABOVE = [(8, 0, 1), (1, 7, 1), (8, 0, 1)]
-BELOW = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 7, 0)]
+ABOVE_EDGES = (1e-3, 11e-3)
+ABOVE_STOP = 51e-3
+BELOW = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 0, 1), (1, 7, 1),
+         (1, 0, 1), (1, 7, 0), (1, 7, 1), (1, 7, 0)]
+BELOW_EDGES = (1e-3, 16e-3, 56e-3, 101e-3, 141e-3, 186e-3, 226e-3, 241e-3)
+BELOW_STOP = 256e-3
+# the change to (1,7) low, and the range flips after it
+FOLLOW = BELOW_EDGES[5]
+FLIPS = BELOW_EDGES[6:]
 
 
-def run(codes, vout, stop):
+def run(codes, edges, vout, stop):
     """Time, pins and VOUT through CODES, one change at each of EDGES."""
-    edges = EDGES[:len(codes) - 1]
+    edges = edges[:len(codes) - 1]
     marks = [edge + shift for edge in edges for shift in (0.0, 10e-9)]
     time = np.unique(np.concatenate([np.linspace(0.0, stop, 4001), marks]))
     pins = np.outer(PINS[codes[0]], np.full(len(time), VDD))
@@ -40,21 +50,24 @@ def bump(time, centre, height):
     return height * np.exp(-((time - centre) / 1e-3) ** 2)
 
 
-def above(dips=(0.05,)):
-    centres = (20e-3, 60e-3)
-    return run(ABOVE, lambda time: VDD - sum(bump(time, centre, dip)
-                                             for centre, dip in zip(centres, dips)), 91e-3)
+def above(dips=(0.05,), codes=ABOVE):
+    centres = (5e-3, 30e-3)
+    return run(codes, ABOVE_EDGES, lambda time: VDD - sum(
+        bump(time, centre, dip) for centre, dip in zip(centres, dips)), ABOVE_STOP)
 
 
 def below(peaks=(0.03,), follow=30e-3, codes=BELOW):
-    centres = (20e-3, 60e-3)
+    """VOUT low with bumps at PEAKS, high FOLLOW after the change to (1,7)
+    low, low after the first range flip and high after the second."""
+    centres = (40e-3, 150e-3)
 
     def vout(time):
         level = sum(bump(time, centre, peak) for centre, peak in zip(centres, peaks))
         if follow is not None:
-            level = level + np.where(time >= EDGES[2] + follow, VDD, 0.0)
+            high = (time >= FOLLOW + follow) & (time < FLIPS[0] + 1e-4)
+            level = level + np.where(high | (time >= FLIPS[1] + 1e-4), VDD, 0.0)
         return level
-    return run(codes, vout, 136e-3)
+    return run(codes, BELOW_EDGES, vout, BELOW_STOP)
 
 
 # ============================================================================
@@ -85,16 +98,16 @@ class Hold(unittest.TestCase):
         figures = measure.vout_hold((time, pins, vout), below(), VDD)
         self.assertAlmostEqual(figures["above_droop_v"], VDD, delta=1e-6)
 
-    def test_early_rise_counts_before_the_last_change(self):
+    def test_early_rise_counts_before_the_follow_change(self):
         time, pins, vout = below()
-        vout = np.where((time > 80e-3) & (time < 85e-3), VDD, vout)
+        vout = np.where((time > 170e-3) & (time < 175e-3), VDD, vout)
         figures = measure.vout_hold(above(), (time, pins, vout), VDD)
         self.assertAlmostEqual(figures["below_peak_v"], VDD, delta=1e-6)
         self.assertAlmostEqual(figures["follow_ms"], 30.0, delta=0.05)
 
-    def test_high_at_the_last_change_is_not_a_follow(self):
+    def test_high_at_the_follow_change_is_not_a_follow(self):
         time, pins, vout = below(follow=None)
-        vout = np.where(time > 80e-3, VDD, vout)
+        vout = np.where(time > 180e-3, VDD, vout)
         with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
             measure.vout_hold(above(), (time, pins, vout), VDD)
 
@@ -102,16 +115,31 @@ class Hold(unittest.TestCase):
         with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
             measure.vout_hold(above(), below(follow=None), VDD)
 
+    def test_rise_after_a_range_flip_is_not_a_follow(self):
+        time, pins, _ = below(follow=None)
+        vout = np.where(time > FLIPS[1] + 1e-4, VDD, 0.0)
+        with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
+            measure.vout_hold(above(), (time, pins, vout), VDD)
+
+    def test_follow_that_falls_before_the_flip_fails(self):
+        time, pins, vout = below()
+        vout = np.where((time > FOLLOW + 35e-3) & (time < FLIPS[0] + 1e-4), 0.0, vout)
+        with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
+            measure.vout_hold(above(), (time, pins, vout), VDD)
+
     def test_falling_edge_is_not_a_follow(self):
         time, pins, _ = below(follow=None)
-        vout = np.where((time > 100e-3) & (time < 110e-3), VDD, 0.0)
+        vout = np.where((time > 180e-3) & (time < 215e-3), VDD, 0.0)
         with self.assertRaisesRegex(measure.MeasureError, "does not follow"):
             measure.vout_hold(above(), (time, pins, vout), VDD)
 
     def test_wrong_code_sequence(self):
         with self.assertRaisesRegex(measure.MeasureError, "below: codes"):
-            measure.vout_hold(above(), below(codes=[(8, 0, 1), (1, 7, 1), (8, 0, 1), (8, 0, 0)]),
-                              VDD)
+            measure.vout_hold(above(), below(codes=BELOW[:-1] + [(8, 0, 0)]), VDD)
+        with self.assertRaisesRegex(measure.MeasureError, "below: codes"):
+            measure.vout_hold(above(), below(codes=BELOW[:4]), VDD)
+        with self.assertRaisesRegex(measure.MeasureError, "above: codes"):
+            measure.vout_hold(above(codes=[(8, 0, 1), (1, 7, 0), (8, 0, 1)]), below(), VDD)
         with self.assertRaisesRegex(measure.MeasureError, "above: codes"):
             measure.vout_hold(below(), below(), VDD)
 

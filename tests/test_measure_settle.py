@@ -160,6 +160,15 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(figures["tap_settle_17h_80h_ms"], 0.16, delta=0.002)
         self.assertAlmostEqual(figures["settle_max_ms"], expected_ms(0.388, 3e-3), delta=0.002)
 
+    def test_named_transient(self):
+        folder = self.copy_of("settle_known")
+        os.rename(os.path.join(folder, "tran.txt"), os.path.join(folder, "below.txt"))
+        result = run_measure(folder, "settle", "--file", "below.txt", *FINALS, vdd=str(VDD))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = printed_figures(result.stdout)
+        self.assertAlmostEqual(figures["settle_max_ms"], expected_ms(0.388, 3e-3), delta=0.002)
+        self.failed(run_measure(folder, "settle", *FINALS, vdd=str(VDD)))
+
     def test_never_settling_window_fails(self):
         self.failed(self.run_case("settle_never", *FINALS))
 

@@ -602,10 +602,12 @@ def settle(time, pins, nodes, finals, vdd):
     return figures
 
 
-# Code sequences of the VOUT hold bench: (8,0) high, (1,7) high, (8,0) high,
-# and below both thresholds then (1,7) low
+# Code sequences of the code_change bench. Below, VBAT lies under every
+# threshold up to the first change to (1,7) low, the follow change.
 HOLD_ABOVE_CODES = [(8, 0, 1), (1, 7, 1), (8, 0, 1)]
-HOLD_BELOW_CODES = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 7, 0)]
+HOLD_BELOW_CODES = [(8, 0, 1), (1, 7, 1), (8, 0, 1), (1, 0, 1), (1, 7, 1),
+                    (1, 0, 1), (1, 7, 0), (1, 7, 1), (1, 7, 0)]
+HOLD_FOLLOW_CODE = (1, 7, 0)
 
 
 def code_windows(time, pins, vdd, expect):
@@ -628,8 +630,9 @@ def vout_hold(above, below, vdd):
 
     ABOVE and BELOW each hold (time, pins, vout). Above, the figure is VDD
     less VOUT's lowest sample over the run. Below, it is VOUT's highest
-    sample up to the last change, and the time from that change until VOUT
-    rises through half VDD shows that the blank ends (ms).
+    sample up to the follow change, and the time from that change until VOUT
+    rises through half VDD, before the next change, shows that the blank
+    ends (ms).
     """
     figures = {}
     for name, (time, pins, vout), expect in (("above", above, HOLD_ABOVE_CODES),
@@ -650,15 +653,127 @@ def vout_hold(above, below, vdd):
             figures["above_droop_v"] = float(vdd - vout.min())
             continue
 
-        last = edges[-1]
-        figures["below_peak_v"] = float(vout[time < last].max())
+        change = expect.index(HOLD_FOLLOW_CODE) - 1
+        start = edges[change]
+        stop = edges[change + 1] if change + 1 < len(edges) else float(time[-1])
+        figures["below_peak_v"] = float(vout[time < start].max())
         index, fraction, direction = crossings(vout, vdd / 2)
         moments = at(time, index, fraction)
-        rising = moments[(direction > 0) & (moments > last)]
-        if len(rising) == 0 or vout[-1] <= vdd / 2:
-            raise MeasureError(f"below: VOUT does not follow the change at {last:.6g} s")
-        figures["follow_ms"] = float((rising[0] - last) * 1e3)
+        rising = moments[(direction > 0) & (moments > start) & (moments < stop)]
+        if len(rising) == 0 or vout[time <= stop][-1] <= vdd / 2:
+            raise MeasureError(f"below: VOUT does not follow the change at {start:.6g} s")
+        figures["follow_ms"] = float((rising[0] - start) * 1e3)
     return figures
+
+
+# ============================================================================
+# Comparator step response
+# ============================================================================
+
+OVERDRIVE = 2e-3
+OVERDRIVE_TOLERANCE = 20e-6
+
+
+def ramp_trips(time, drive, out, vdd):
+    """Rising and falling trip of a slow up and down ramp of the input, in V.
+
+    OUT must start low, rise once on the way up and fall once on the way
+    down, after the summit of the ramp.
+    """
+    time, drive, out = (np.asarray(values, dtype=float) for values in (time, drive, out))
+    require_samples(time, drive, out)
+    require_rising("time", time)
+    if out[0] >= vdd / 2:
+        raise MeasureError("ramp: out is not low at the start")
+
+    summit = int(np.argmax(drive))
+    if summit == 0 or summit == len(drive) - 1:
+        raise MeasureError("ramp: the input does not rise and fall")
+    index, fraction, sense = crossings(out, vdd / 2)
+    rising = index[sense > 0]
+    falling = index[sense < 0]
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"ramp: out crosses vdd/2 {len(rising)} times up and "
+                           f"{len(falling)} times down, once each expected")
+    if not rising[0] < summit <= falling[0]:
+        raise MeasureError("ramp: out does not rise before the summit and fall after it")
+    up = at(drive, rising[0], fraction[sense > 0][0])
+    down = at(drive, falling[0], fraction[sense < 0][0])
+    return float(up), float(down)
+
+
+def comp_delay(trip_rise, trip_fall, time, drive, out, vdd):
+    """Worse response of OUT to two input steps that end OVERDRIVE past the trips, in us.
+
+    The input starts below the rising trip, steps to its highest level and then
+    to its last one, and each delay runs from the input's crossing of the
+    midpoint of its step to OUT's crossing of VDD/2 in the expected sense.
+    OUT must settle high before the second step.
+    """
+    time, drive, out = (np.asarray(values, dtype=float) for values in (time, drive, out))
+    require_samples(time, drive, out)
+    require_rising("time", time)
+    if out[0] >= vdd / 2:
+        raise MeasureError("step: out is not low at the start")
+
+    start, high, low = drive[0], float(np.max(drive)), drive[-1]
+    for name, level, target in (("high", high, trip_rise + OVERDRIVE),
+                                ("low", low, trip_fall - OVERDRIVE)):
+        if abs(level - target) > OVERDRIVE_TOLERANCE:
+            raise MeasureError(f"step: {name} level {level * 1e3:.4f} mV, "
+                               f"expected {target * 1e3:.4f} mV")
+    if not start < trip_rise:
+        raise MeasureError("step: the input does not start below the rising trip")
+
+    step_rise = first_crossing(time, drive, (start + high) / 2, +1, time[0], "step input")
+    end_rise = first_crossing(time, out, vdd / 2, +1, step_rise, "out")
+    step_fall = first_crossing(time, drive, (high + low) / 2, -1, step_rise, "step input")
+    if end_rise >= step_fall:
+        raise MeasureError("step: out has not risen before the second step")
+    end_fall = first_crossing(time, out, vdd / 2, -1, step_fall, "out")
+
+    rise = (end_rise - step_rise) * 1e6
+    fall = (end_fall - step_fall) * 1e6
+    return {"delay_us": max(rise, fall), "rise_us": rise, "fall_us": fall,
+            "trip_rise_mv": trip_rise * 1e3, "trip_fall_mv": trip_fall * 1e3}
+
+
+# ============================================================================
+# Divider tap lag
+# ============================================================================
+
+LAG_RANGES = ("high", "low")
+
+
+def tap_lag(time, vbat, tap, ratio, level, name):
+    """Delay of TAP behind VBAT x RATIO through LEVEL on a rising ramp, in us.
+
+    Both must start below the level. The first upward crossing of each
+    counts, and a tap that leads its static value is an error.
+    """
+    time, vbat, tap = (np.asarray(values, dtype=float) for values in (time, vbat, tap))
+    require_samples(time, vbat, tap)
+    require_rising("time", time)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"{name}: ratio {ratio:.6g} is not between 0 and 1")
+    if vbat[0] * ratio >= level or tap[0] >= level:
+        raise MeasureError(f"{name}: starts at or above {level:.6g} V")
+
+    ideal = first_crossing(time, vbat * ratio, level, +1, time[0], f"{name}: vbat x ratio")
+    actual = first_crossing(time, tap, level, +1, time[0], f"{name}: tap")
+    if actual <= ideal:
+        raise MeasureError(f"{name}: tap crosses {(ideal - actual) * 1e6:.4g} us "
+                           f"before vbat x ratio")
+    return (actual - ideal) * 1e6
+
+
+def lag(ranges):
+    """Worse tap lag over RANGES, a dict of range name to (time, vbat, tap,
+    ratio, level), in us."""
+    if not ranges:
+        raise MeasureError("no range given")
+    figures = {f"lag_{name}_us": tap_lag(*waves, name) for name, waves in ranges.items()}
+    return {"lag_us": max(figures.values()), **figures}
 
 
 # ============================================================================
@@ -691,6 +806,31 @@ def run_steps(directory, vdd, options):
 def run_core_steps(directory, vdd, options):
     converged(read_log(directory))
     return step_error(*load(directory, "steps.txt", ["code", "vfvs"]))
+
+
+def run_comp_delay(directory, vdd, options):
+    converged(read_log(directory))
+    trips = ramp_trips(*load(directory, "ramp.txt", ["time", "drive", "out"]), vdd)
+    return comp_delay(*trips, *load(directory, "step.txt", ["time", "drive", "out"]), vdd)
+
+
+def run_lag(directory, vdd, options):
+    converged(read_log(directory))
+    path = os.path.join(directory, "lag_dc.txt")
+    operating = read_table(path)
+    if len(next(iter(operating.values()))) != 1:
+        raise MeasureError(f"{path}: one operating point expected")
+
+    names = [f"{node}_{name}" for name in LAG_RANGES for node in ("vbat", "tap")]
+    time, *waves = load(directory, "lag_tran.txt", ["time", *names])
+    ranges = {}
+    for index, name in enumerate(LAG_RANGES):
+        vbat_dc, tap_dc, level = (float(column(operating, f"{node}_{name}", path)[0])
+                                  for node in ("vbat", "tap", "level"))
+        if vbat_dc <= 0:
+            raise MeasureError(f"{path}: vbat_{name} is {vbat_dc:.6g} V")
+        ranges[name] = (time, waves[2 * index], waves[2 * index + 1], tap_dc / vbat_dc, level)
+    return lag(ranges)
 
 
 def run_thr(directory, vdd, options):
@@ -808,6 +948,8 @@ KINDS = {
     "settle":    run_settle,
     "core_steps": run_core_steps,
     "hold":       run_hold,
+    "lag":        run_lag,
+    "comp_delay": run_comp_delay,
 }
 
 
