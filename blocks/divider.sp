@@ -2,18 +2,18 @@
 * divider.sp    VBAT divider, nine 12 MOhm units and range switches
 * ----------------------------------------------------------------------------
 * Each 12 MOhm unit (0.35 x 1630 um) is drawn as four 407.5 um segments, so
-* its capacitance is spread along it. The kit model of the resistor holds
-* both the area part (0.106 fF/um2) and the edge part (50.4 aF/um in the
-* typical library, 45.1 to 58.3 in the others), half at each end of a
-* segment to the body: 56.8 fF a segment in the typical library. Magic's
-* extraction of the drawn divider keeps these devices and adds only the wire
-* coupling, so this schematic carries no separate capacitors (design
-* failures, note 43).
+* its capacitance is spread along it. The kit's combined library, which the
+* sign-off runs load, gives the resistor only its area capacitance (12.8 fF
+* a segment at tt), and Magic's extraction of the drawn divider adds only
+* the wire coupling. The edge part (55.27 aF/um a side in the kit's
+* extraction rules, about 45 fF a segment) is in no netlist, so the
+* extracted lag is optimistic (open list). Ideal loads for it are left out
+* here, because LVS compares this subcircuit with the layout.
 
 .subckt divider vbat vss rng rngb vtap
 
 * string, bottom up
-xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ narrow for low capacitance; the extracted tap lags a 1 V/ms ramp by 15 to 24 us (divider_lag)
+xr1 n1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5 $ narrow for low capacitance
 xr2 n2 n1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr3 n3 n2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5
 xr4 n4 n3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=407.5

@@ -213,5 +213,5 @@ open list ``signoff/pending``.
    * - T8
      - With the divider drawn, its schematic's edge-capacitance loads (45 fF a segment) and route estimate go, and extraction must hold what they stood for
      - minor
-     - Extraction holds it. The extracted divider keeps the kit resistor devices, whose model carries the area part and the edge part of the poly capacitance (50.4 aF/um a side in the typical library, against 55.27 in the kit's extraction rules), half at each end of a segment; Magic adds the wire coupling, 0.04 to 0.9 fF a pair. The schematic's loads had counted the edge part twice and are gone (design failures, note 43), so the extracted lag is not optimistic on this account. The sign-off corners load the typical resistor and capacitor library; the other libraries give up to 23 % more capacitance, and no lag run was made with them (worst extracted lag 23.6 us against 70). The top level keeps a 30 fF route estimate on the tap
-     - ``make segment-cap`` (segment capacitance record: 28.4 fF at each end in tt, 24.4 to 35.0 over hh, ll, hl and lh); divider_lag on the extracted divider (``signoff run signoff/divider.toml``)
+     - Extraction leaves the edge part out. The kit's combined library, which the sign-off runs load, gives the poly resistor only its area capacitance (6.4 fF at each end of a segment at tt, 7.6 at ss_cold, 5.2 at ff_hot), and Magic adds only wire coupling (0.04 to 0.9 fF a pair); the edge part (55.27 aF/um a side in the kit's extraction rules) is in no netlist. The extracted lag is therefore optimistic by its difference from the schematic with the edge loads, 27.3 us at tt, 31.8 at ss_cold and 23.4 at ff_hot, and still within 70 us with them (55.4 us at worst). It stands in the open list. The top level keeps a 30 fF route estimate on the tap
+     - ``make segment-cap`` (segment capacitance record, both kit libraries); divider_lag on the extracted divider (``signoff run signoff/divider.toml``) and on the schematic of commit 9b1b85d with its edge loads (divider lag record)

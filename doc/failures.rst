@@ -412,16 +412,13 @@ Each failure met while designing, with its cause and fix.
     on thr_60l's falling trip at ss_cold). Fix: the two code-change benches
     are one, and the CI time of each landing is measured in a fresh clone
     and kept in the README.
-43. **The divider's edge capacitance was counted twice.** The schematic
-    divider carried an ideal 45 fF capacitor at each of its 36 segments
-    (the poly edge capacitance of the kit's extraction rules, 55.27 aF/um a
-    side) on the belief that the kit model held only the area part. The
-    kit model of the resistor holds both, the edge part at 50.4 aF/um in the
-    typical library (45.1 to 58.3 in the others), half at each end of the
-    segment: one 0.35 x 407.5 um segment has 28.4 fF at each end in the
-    typical library, 56.8 fF in all, of which 41.5 fF is edge (segment
-    capacitance record). The schematic lag
-    of 38.9 to 55.4 us (divider lag record of the schematic) was therefore
-    pessimistic. Fix: the ideal capacitors are gone; the extracted divider
-    keeps the kit devices, with their capacitance, and Magic adds the wire
-    coupling.
+43. **The divider's edge capacitance was read from the wrong library.** An
+    AC run of one divider segment in the library under ngspice's own folder
+    gave 28.4 fF at each end at tt, of which 20.8 fF is the poly edge, and
+    the drawn divider was taken to carry its edge capacitance through the
+    kit model. The sign-off runs load the kit's combined library, whose poly
+    resistor has only the area part, 6.4 fF at each end (segment capacitance
+    record). The ideal edge loads had already left the divider's schematic,
+    where LVS compares it with the layout. Fix: the record gives both
+    libraries, and the edge capacitance that the extracted divider lacks
+    stands in the open list with the lag of the schematic that carried it.
