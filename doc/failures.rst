@@ -422,3 +422,13 @@ Each failure met while designing, with its cause and fix.
     where LVS compares it with the layout. Fix: the record gives both
     libraries, and the edge capacitance that the extracted divider lacks
     stands in the open list with the lag of the schematic that carried it.
+44. **A planted fault stopped applying when a comment changed.** The
+    divider_unit_short patch held the first divider segment's line as
+    context, with its old size comment. When the comment and the header of
+    the divider's subcircuit were rewritten, the fresh-clone CI run of
+    commit 44e05b0 could not apply the patch, and the detector's sign-off
+    ended SIGNOFF FAIL with an error in its fault check, while the divider's
+    and the comparator's own sign-offs passed. The unit tests had never
+    applied the patches. Fix: the patch is written again against the
+    present sources, and a unit test applies every planted fault with
+    ``git apply --check``, so a stale patch fails before any sign-off run.
