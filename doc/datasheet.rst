@@ -108,9 +108,10 @@ release level (1.29 to 1.55 V), VREF is present and a delay timed from
 IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
-and starts a blank of about ten hold delays (33.6 ms at tt, 33.1 ms at
-ss_cold and 33.3 ms at ff_hot, code_change_vout in the fresh-clone CI run
-of commit c0b3052, extracted core). During
+and starts a blank of about ten hold delays. VOUT follows the new
+comparison 33.6 ms after the change at tt, 33.0 ms at ss_cold
+and 33.3 ms at ff_hot (follow_ms of the code_change bench, CI run
+named in Section 4). During
 the blank VOUT keeps the level it had before the change, and when the
 blank ends it follows the new comparison. A change during the power-on
 hold restarts the hold instead. A change of RNG is not blanked.
@@ -127,12 +128,13 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit CI_COMMIT (``signoff run signoff/chitre.toml``), with the
+CI run of commit 3a09417 (``signoff run signoff/chitre.toml``), with the
 FVS core, the divider and the comparator extracted from their layouts and
 the other blocks as schematics. The sch columns come from ``make
-schematic-run`` (every block as a schematic) on the circuits of commit
-d94f67b, which the CI run shares. That run leaves out the model, logic,
-flow and supply_ripple benches. A row with several temperatures shows its
+schematic-run`` (every block as a schematic) on commit b4546cb, whose
+circuits the CI run shares. That run leaves out the model, logic, flow and
+supply_ripple benches, and its divider, like the extracted one, carries no
+poly edge capacitance (Section 8). A row with several temperatures shows its
 worst value, and a reported row shows its range. Rows at the typical
 corner alone show no value elsewhere. Figures of the model_agreement row
 compare the Verilog-A model with the transistors. The logic and flow rows
@@ -180,12 +182,16 @@ then.
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
 settles from below. The code_change_settle row gives the worst time to
-within 1 mV over the transitions (8,0) to (1,7), (1,7) to (8,0), (1,0) to
-(1,7), (1,7) to (1,0), (8,0) to (1,0) and a range flip. At ss_cold the
-last millivolts follow the subtractor's time constant of about 11 ms, so a
-change takes up to 38 ms there, which misses the project's own 10 ms
-limit. A change of RNG moves only the divider tap, which settles in about
-0.2 ms.
+within 1 mV over the transitions of the code_change bench: (8,0) to (1,7),
+(1,7) to (8,0), (8,0) to (1,0), (1,0) to (1,7), (1,7) to (1,0), (1,0) on
+the high range to (1,7) on the low range, and the range flips at (1,7) in
+both directions. At ss_cold the last millivolts after (1,7) to (1,0) follow
+the subtractor's time constant of about 11 ms, so a change takes up to
+38.2 ms there (CI run named in Section 4), which misses the project's
+own 10 ms limit. A change of RNG is not blanked and does not clamp VFVS:
+the divider tap settles within 0.15 ms, and the comparator's turn
+kicks VFVS, which is back within 1 mV after at most 1.5 ms (the
+range flips at (1,7), same run).
 
 A VREF that arrives late keeps VOUT low and VFVS clamped to VSS until the
 output stage sees it. A VDD dip below the release level re-arms the hold.
@@ -199,15 +205,26 @@ record, the yield record text beside this datasheet, gives 100.00 % of the sampl
 4.219 V +- 110 mV at code (8,5) high, with a mean of 4217.4 mV and a sigma
 of 9.50 mV (seed 20261222). The record was made on the circuits of commit
 9c90450 and was not repeated after the comparator's hysteresis source and
-the output stage changed. The transistor mismatch row of the CI run named
-in Section 4 (30 samples of the whole detector) gives a sigma of
-8.37 mV.
+the output stage changed.
+
+The transistor mismatch row draws 30 samples of the whole detector at tt
+(thr_85h, code (8,5) high, fixed seed). Its sigma is itself uncertain:
+with 30 samples one standard error is sigma/sqrt(58), about 13 %, and the
+95 % interval of the true sigma (chi-square with 29 degrees of freedom)
+runs from 0.796 to 1.344 times the sample's figure. The CI run named in
+Section 4 (core, divider and comparator extracted) gives 10.35 mV
+(1.36 mV standard error, 95 % interval 8.24 to
+13.91 mV), and ``make schematic-run`` on the same circuits gives
+9.76 mV (1.28 mV, 7.77 to 13.12 mV). Earlier runs with the same seed gave
+10.16, 11.40 and 8.37 mV over commits that hardly touched the matched
+devices, which is within this spread. The model's 10,000-sample figure of
+9.50 mV lies inside the interval of each of these runs.
 
 7 Figures
 ---------
 
 Each figure below was generated by tools/datasheet_plots.py from the CI
-run named in Section 4 (extracted core).
+run named in Section 4 (core, divider and comparator extracted).
 
 .. figure:: vfvs_code.png
 
