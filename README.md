@@ -84,7 +84,7 @@ its worst temperature at each corner:
 |---|---|---|---|---|
 | core_steps (largest distance of a VFVS step from 6.25 mV) | at most 3.125 mV | 0.1719 | 0.2522 | 0.1675 |
 | divider_lag (tap behind VBAT x ratio on a 1 V/ms ramp) | at most 70 us | 19.35 | 23.60 | 15.50 |
-| comp_delay (step 2 mV beyond a trip point to VOUT at half VDD) | at most 100 us | 79.81 | 89.34 | 71.96 |
+| comp_delay (step 2 mV beyond a trip point to the comparator's output at half VDD) | at most 100 us | 79.81 | 89.34 | 71.96 |
 
 The extracted divider carries no poly edge capacitance: the kit's combined
 library, which the sign-off runs load, gives the resistor only its area
