@@ -128,7 +128,7 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit 3a09417 (``signoff run signoff/chitre.toml``), with the
+CI run of commit d754680 (``signoff run signoff/chitre.toml``), with the
 FVS core, the divider and the comparator extracted from their layouts and
 the other blocks as schematics. The sch columns come from ``make
 schematic-run`` (every block as a schematic) on commit b4546cb, whose

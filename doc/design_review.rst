@@ -144,7 +144,7 @@ open list ``signoff/pending``.
      - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine
      - serious
      - Decodes with half a step of margin, bias mirrors with no inner node, a step bench without the idle blocks, a NOR3 decoder, step limits set by design runs and one code-change bench (design failures, notes 27, 33, 34, 37 to 39 and 42). KLU and device bypass gave false states and are not used (notes 36 and 41)
-     - fresh-clone CI run of commit 3a09417 with the core, divider and comparator drawn: 27.4 minutes and 183 CPU-minutes on 8 cores (README)
+     - fresh-clone CI run of commit d754680 with the core, divider and comparator drawn: 25.2 minutes and 170 CPU-minutes on 8 cores (README)
    * - D2
      - VOUT is forced low for the hold timer at every change of I or J
      - serious
@@ -179,7 +179,7 @@ open list ``signoff/pending``.
      - The sign-off run takes 201 CPU-minutes, over the 200 that a 2-core machine allows within its 120 minutes, before the divider and the comparator are drawn
      - serious
      - One code-change transient measures VFVS settling, the tap and VOUT through the blanks, in place of two benches that both stepped the code (design failures, note 42)
-     - fresh-clone CI run of commit 3a09417 with the core, divider and comparator drawn: 27.4 minutes and 183 CPU-minutes on 8 cores (README)
+     - fresh-clone CI run of commit d754680 with the core, divider and comparator drawn: 25.2 minutes and 170 CPU-minutes on 8 cores (README)
    * - T2
      - Row D1 ran to about 900 words
      - minor
@@ -194,7 +194,7 @@ open list ``signoff/pending``.
      - The code-change row printed no figure at ss_cold: a range flip that turns the comparator left VFVS 1.7 mV off at the end of its 3 ms window
      - minor
      - The flips to and from the low range now sit at the end of the transient, at (1,7) with VBAT between the two thresholds, each with a 15 ms window
-     - code_change at every corner in the fresh-clone CI run of commit 3a09417 (core, divider and comparator extracted): code_change_settle 2.68 ms at tt, 38.2 at ss_cold (open, out of reach) and 2.55 at ff_hot; after the range flips VFVS is back within 1 mV in at most 1.5 ms
+     - code_change at every corner in the fresh-clone CI run of commit d754680 (core, divider and comparator extracted): code_change_settle 2.68 ms at tt, 38.2 at ss_cold (open, out of reach) and 2.55 at ff_hot; after the range flips VFVS is back within 1 mV in at most 1.5 ms
    * - T5
      - VOUT rose within a blank with a 100 us step limit at ss_cold, cause untraced
      - minor
@@ -204,12 +204,12 @@ open list ``signoff/pending``.
      - The supply-ripple row would not see the well coupling come back
      - minor
      - Own row ripple_vfvs_swing: VFVS peak-to-peak in the supply_ripple bench at most 3 mV at every corner (the unmended coupling gave 18.3 mV)
-     - supply_ripple with row ripple_vfvs_swing in the fresh-clone CI run of commit 3a09417 (core, divider and comparator extracted): 0.97 mV at tt, 0.85 at ss_cold and 0.61 at ff_hot
+     - supply_ripple with row ripple_vfvs_swing in the fresh-clone CI run of commit d754680 (core, divider and comparator extracted): 0.97 mV at tt, 0.85 at ss_cold and 0.61 at ff_hot
    * - T7
      - The 30-sample sigma moves with the device list by more than its figures show
      - minor
      - The datasheet gives the 30-sample sigma with its sampling uncertainty (one standard error about 13 %, and the 95 % interval) beside the model's 10,000-sample figure
-     - thr_85h with 30 samples in the fresh-clone CI run of commit 3a09417: 10.35 mV, one standard error 1.36 mV, 95 % interval 8.24 to 13.91 mV (datasheet, Section 6); ``make yield`` (yield record, 9.50 mV)
+     - thr_85h with 30 samples in the fresh-clone CI run of commit d754680: 10.35 mV, one standard error 1.36 mV, 95 % interval 8.24 to 13.91 mV (datasheet, Section 6); ``make yield`` (yield record, 9.50 mV)
    * - T8
      - With the divider drawn, its schematic's edge-capacitance loads (45 fF a segment) and route estimate go, and extraction must hold what they stood for
      - minor
