@@ -136,9 +136,15 @@ d754680 on 8 cores, with an empty HOME and nothing else running, passed in
 `signoff/comparator.toml` ended SIGNOFF PASS with their planted layout
 faults caught, and `signoff/chitre.toml` SIGNOFF OPEN with only
 code_change_settle open and its three planted faults caught.
-The run of 3a09417 before it, the same but for the comparator's planted
-fault, gave the same figures in 27.4 minutes and 183 CPU-minutes, so a
-single run's CPU time moves by several percent. The run of 44e05b0, with
+A second fresh-clone run, of commit b128450 (the same circuits with only
+the docs changed), held to two cores with `taskset -c 0,1`, passed in
+96.1 minutes, within the 120 minutes of a 2-core machine, and took
+11,488 CPU-seconds (191 CPU-minutes), with the same verdicts and figures;
+in these runs two cores spent more CPU time on the same work than eight.
+The 8-core run of 3a09417, before that of d754680 and the same but for
+the comparator's planted fault, gave the same figures in 27.4
+minutes and 183 CPU-minutes, so a single run's CPU time moves by several
+percent. The run of 44e05b0, with
 the same circuits, took 27.1 minutes and 182 CPU-minutes and ended
 SIGNOFF FAIL, because the divider_unit_short patch no longer applied
 (design failures, note 44). What the time goes to (mostly the kit's poly
