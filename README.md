@@ -141,6 +141,12 @@ the docs changed), held to two cores with `taskset -c 0,1`, passed in
 96.1 minutes, within the 120 minutes of a 2-core machine, and took
 11,488 CPU-seconds (191 CPU-minutes), with the same verdicts and figures;
 in these runs two cores spent more CPU time on the same work than eight.
+The last fresh-clone run on 8 cores, of commit 0c4b5ed (again only the
+docs changed), passed in 28.9 minutes and 11,893 CPU-seconds (198
+CPU-minutes) with the same verdicts and figures. Over these runs of the
+same circuits the CPU time ranged from 170 to 198 CPU-minutes, so the
+margin to the aim of 200 is thin: a bench added to the sign-off run must
+come with a saving elsewhere.
 The 8-core run of 3a09417, before that of d754680 and the same but for
 the comparator's planted fault, gave the same figures in 27.4
 minutes and 183 CPU-minutes, so a single run's CPU time moves by several
