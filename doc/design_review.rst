@@ -144,7 +144,7 @@ open list ``signoff/pending``.
      - Sign-off run costs 251 CPU-minutes, over the budget of a 2-core machine
      - serious
      - Decodes with half a step of margin, bias mirrors with no inner node, a step bench without the idle blocks, a NOR3 decoder, step limits set by design runs and one code-change bench (design failures, notes 27, 33, 34, 37 to 39 and 42). KLU and device bypass gave false states and are not used (notes 36 and 41)
-     - fresh-clone CI run of commit d754680 with the core, divider and comparator drawn: 25.2 minutes and 170 CPU-minutes on 8 cores; commit b128450 held to two cores: 96.1 minutes and 191 CPU-minutes; commit 0c4b5ed on 8 cores: 28.9 minutes and 198 CPU-minutes (README)
+     - fresh-clone CI runs with the core, divider and comparator drawn (README): d754680 and 0c4b5ed on 8 cores in 25.2 and 28.9 minutes, 170 and 198 CPU-minutes; b128450 held to two cores in 96.1 minutes, 191 CPU-minutes
    * - D2
      - VOUT is forced low for the hold timer at every change of I or J
      - serious
@@ -179,7 +179,7 @@ open list ``signoff/pending``.
      - The sign-off run takes 201 CPU-minutes, over the 200 that a 2-core machine allows within its 120 minutes, before the divider and the comparator are drawn
      - serious
      - One code-change transient measures VFVS settling, the tap and VOUT through the blanks, in place of two benches that both stepped the code (design failures, note 42)
-     - fresh-clone CI run of commit d754680 with the core, divider and comparator drawn: 25.2 minutes and 170 CPU-minutes on 8 cores; commit b128450 held to two cores: 96.1 minutes and 191 CPU-minutes; commit 0c4b5ed on 8 cores: 28.9 minutes and 198 CPU-minutes (README)
+     - fresh-clone CI runs with the core, divider and comparator drawn (README): d754680 and 0c4b5ed on 8 cores in 25.2 and 28.9 minutes, 170 and 198 CPU-minutes; b128450 held to two cores in 96.1 minutes, 191 CPU-minutes
    * - T2
      - Row D1 ran to about 900 words
      - minor

@@ -129,30 +129,24 @@ on the open list `signoff/pending`.
 
 CI time is within its aims of 200 CPU-minutes (user and system time of
 `/usr/bin/time -v`, so that a 2-core machine finishes within its 120
-minutes) and 30 minutes on 8 cores. The fresh-clone `.ci/run` of commit
-d754680 on 8 cores, with an empty HOME and nothing else running, passed in
-25.2 minutes and 10,200 CPU-seconds (170 CPU-minutes):
-`signoff/fvs_core.toml`, `signoff/divider.toml` and
-`signoff/comparator.toml` ended SIGNOFF PASS with their planted layout
-faults caught, and `signoff/chitre.toml` SIGNOFF OPEN with only
-code_change_settle open and its three planted faults caught.
-A second fresh-clone run, of commit b128450 (the same circuits with only
-the docs changed), held to two cores with `taskset -c 0,1`, passed in
-96.1 minutes, within the 120 minutes of a 2-core machine, and took
-11,488 CPU-seconds (191 CPU-minutes), with the same verdicts and figures;
-in these runs two cores spent more CPU time on the same work than eight.
-The last fresh-clone run on 8 cores, of commit 0c4b5ed (again only the
-docs changed), passed in 28.9 minutes and 11,893 CPU-seconds (198
-CPU-minutes) with the same verdicts and figures. Over these runs of the
-same circuits the CPU time ranged from 170 to 198 CPU-minutes, so the
-margin to the aim of 200 is thin: a bench added to the sign-off run must
-come with a saving elsewhere.
-The 8-core run of 3a09417, before that of d754680 and the same but for
-the comparator's planted fault, gave the same figures in 27.4
-minutes and 183 CPU-minutes, so a single run's CPU time moves by several
-percent. The run of 44e05b0, with
-the same circuits, took 27.1 minutes and 182 CPU-minutes and ended
-SIGNOFF FAIL, because the divider_unit_short patch no longer applied
+minutes) and 30 minutes on 8 cores, but with little margin. Fresh-clone
+runs of `.ci/run` with an empty HOME and nothing else running, all on the
+same circuits (the later commits change only the docs):
+
+| Commit | Cores | Minutes | CPU-minutes |
+|---|---|---|---|
+| d754680 | 8 | 25.2 | 170 |
+| b128450 | 2 (`taskset -c 0,1`) | 96.1 | 191 |
+| 0c4b5ed | 8 | 28.9 | 198 |
+
+Each passed with the same verdicts and figures: `signoff/fvs_core.toml`,
+`signoff/divider.toml` and `signoff/comparator.toml` ended SIGNOFF PASS
+with their planted layout faults caught, and `signoff/chitre.toml`
+SIGNOFF OPEN with only code_change_settle open and its three planted
+faults caught. The CPU time of the same work moved by 16 % between the
+two 8-core runs, so a bench added to the sign-off run must come with a
+saving elsewhere. The run of 44e05b0, with the same circuits, ended
+SIGNOFF FAIL because the divider_unit_short patch no longer applied
 (design failures, note 44). What the time goes to (mostly the kit's poly
 resistor bodies, which ngspice evaluates at every Newton iteration), and
 what was tried, is in the design review table, row D1.
