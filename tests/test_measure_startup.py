@@ -33,6 +33,51 @@ def start_up(rise_at=None, bump=0.0, stop=25.1e-3, count=5021):
     return time, vout
 
 
+def edges(*moments, stop=25.1e-3, count=5021):
+    """VOUT from low, changing level by a 2 us linear edge at each of MOMENTS.
+
+    The corners of the edges are samples as well, so each crossing of VDD/2
+    lies exactly at its moment.
+    """
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for moment in moments:
+        corners += [(moment - 1e-6, level), (moment + 1e-6, VDD - level)]
+        level = VDD - level
+    corner_time, corner_vout = zip(*corners)
+    time = np.union1d(np.linspace(0.0, stop, count), corner_time)
+    return time, np.interp(time, corner_time, corner_vout)
+
+
+# ============================================================================
+# Ready time with VOUT expected low
+# ============================================================================
+
+class ReadyLow(unittest.TestCase):
+
+    def test_last_downward_crossing(self):
+        figures = measure.ready(*edges(1e-3, 2e-3, 4e-3, 18.2e-3), RAMP_END, VDD, high=False)
+        self.assertAlmostEqual(figures["ready_ms"], 18.1, delta=1e-6)
+
+    def test_high_unchanged(self):
+        figures = measure.ready(*edges(1e-3, 2e-3, 4e-3), RAMP_END, VDD)
+        self.assertAlmostEqual(figures["ready_ms"], 3.9, delta=1e-6)
+
+    def test_never_high(self):
+        figures = measure.ready(*start_up(bump=0.15), RAMP_END, VDD, high=False)
+        self.assertEqual(figures["ready_ms"], 0.0)
+
+    def test_falls_before_ramp_end(self):
+        figures = measure.ready(*edges(20e-6, 60e-6), RAMP_END, VDD, high=False)
+        self.assertEqual(figures["ready_ms"], 0.0)
+
+    def test_ends_high(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.ready(*edges(4e-3), RAMP_END, VDD, high=False)
+        with self.assertRaises(measure.MeasureError):
+            measure.ready(*edges(4e-3, 18.2e-3), RAMP_END, VDD)
+
+
 # ============================================================================
 # Release of a node during a slow ramp
 # ============================================================================
@@ -129,6 +174,77 @@ class CommandLine(unittest.TestCase):
         self.write("low.txt", *start_up())
         self.failed(self.run_script("ready", "--ramp-end", str(RAMP_END),
                                     "--file", "early.txt", "--file", "low.txt"))
+
+    def ready(self, *arguments):
+        return self.run_script("ready", "--ramp-end", str(RAMP_END), *arguments)
+
+    def refused(self, result):
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_ready_low_later_than_high(self):
+        self.write("high.txt", *edges(3.1e-3))
+        self.write("low.txt", *edges(4e-3, 18.2e-3))
+        for order in (("--file", "high.txt", "--low-file", "low.txt"),
+                      ("--low-file", "low.txt", "--file", "high.txt")):
+            figures = self.figures(self.ready(*order))
+            self.assertEqual(list(figures), ["ready_ms"])
+            self.assertAlmostEqual(figures["ready_ms"], 18.1, delta=1e-3)
+
+    def test_ready_high_later_than_low(self):
+        self.write("high.txt", *edges(20.1e-3))
+        self.write("low.txt", *edges(4e-3, 18.2e-3))
+        for order in (("--file", "high.txt", "--low-file", "low.txt"),
+                      ("--low-file", "low.txt", "--file", "high.txt")):
+            figures = self.figures(self.ready(*order))
+            self.assertAlmostEqual(figures["ready_ms"], 20.0, delta=1e-3)
+
+    def test_ready_worst_low_file(self):
+        self.write("early.txt", *edges(2e-3, 9.1e-3))
+        self.write("late.txt", *edges(4e-3, 18.2e-3))
+        for order in (("early.txt", "late.txt"), ("late.txt", "early.txt")):
+            figures = self.figures(self.ready("--low-file", order[0], "--low-file", order[1]))
+            self.assertAlmostEqual(figures["ready_ms"], 18.1, delta=1e-3)
+
+    def test_ready_low_never_rises(self):
+        self.write("high.txt", *edges(8.1e-3))
+        self.write("low.txt", *start_up(bump=0.15))
+        figures = self.figures(self.ready("--file", "high.txt", "--low-file", "low.txt"))
+        self.assertAlmostEqual(figures["ready_ms"], 8.0, delta=1e-3)
+        figures = self.figures(self.ready("--low-file", "low.txt"))
+        self.assertEqual(figures["ready_ms"], 0.0)
+
+    def test_ready_default_only_without_files(self):
+        # tran.txt is the later one, so reading it beside the low file would show
+        self.write("tran.txt", *edges(20.1e-3))
+        self.write("low.txt", *edges(4e-3, 18.2e-3))
+        self.assertAlmostEqual(self.figures(self.ready())["ready_ms"], 20.0, delta=1e-3)
+        self.assertAlmostEqual(self.figures(self.ready("--low-file", "low.txt"))["ready_ms"],
+                               18.1, delta=1e-3)
+
+    def test_ready_low_ends_high_fails(self):
+        self.write("high.txt", *edges(3.1e-3))
+        self.write("stuck.txt", *edges(4e-3))
+        self.refused(self.ready("--file", "high.txt", "--low-file", "stuck.txt"))
+        self.refused(self.ready("--low-file", "stuck.txt"))
+
+    def test_ready_low_missing_fails(self):
+        self.write("high.txt", *edges(3.1e-3))
+        self.refused(self.ready("--file", "high.txt", "--low-file", "absent.txt"))
+
+    def test_ready_low_garbled_fails(self):
+        self.write("high.txt", *edges(3.1e-3))
+        source = os.path.join(CASES, "ready_low_garbled.txt")
+        shutil.copy(source, self.path("garbled.txt"))
+        self.refused(self.ready("--file", "high.txt", "--low-file", "garbled.txt"))
+
+        # the same file with the field repaired is read
+        with open(source) as handle:
+            repaired = handle.read().replace("abc", "0.00000000e+00")
+        with open(self.path("repaired.txt"), "w") as handle:
+            handle.write(repaired)
+        figures = self.figures(self.ready("--low-file", "repaired.txt"))
+        self.assertAlmostEqual(figures["ready_ms"], 0.025, delta=1e-4)
 
     def test_missing_file_fails(self):
         self.write("present.txt", *start_up(bump=0.05))
