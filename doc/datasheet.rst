@@ -135,7 +135,9 @@ schematic-run`` (every block as a schematic) on commit b4546cb, whose
 circuits the CI run shares. That run leaves out the model, logic, flow and
 supply_ripple benches, and its divider, like the extracted one, carries no
 poly edge capacitance (Section 8). A row with several temperatures shows its
-worst value, and a reported row shows its range. Rows at the typical
+worst value, and a reported row shows its range. The hysteresis rows come
+from VBAT ramps of 20 mV/ms and include the response lag at that rate, so
+on a slowly moving VBAT the hysteresis is smaller. Rows at the typical
 corner alone show no value elsewhere. Figures of the model_agreement row
 compare the Verilog-A model with the transistors. The logic and flow rows
 come from event simulation and from the OpenROAD flow of the decoder, with

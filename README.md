@@ -29,6 +29,9 @@ schematics. The datasheet's table holds the same CI run with the columns
 of `make schematic-run` (every block as a schematic) on the same circuits.
 A row with several temperatures shows its worst value, a reported row its
 largest, and a row held at the typical corner shows no value elsewhere.
+The hysteresis rows come from VBAT ramps of 20 mV/ms and include the
+response lag at that rate, so on a slowly moving VBAT the hysteresis is
+smaller.
 The table is written by `tools/results_table.py`.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
