@@ -2,7 +2,7 @@
 * outstage.sp    Starved Schmitt output stage, power-on hold, code blank
 * ----------------------------------------------------------------------------
 
-.subckt outstage in vdd vss vref vbn vbp nchg ref vout
+.subckt outstage in vdd vss vref vbn vbp nchg ref vj0 vout
 
 * supply detector
 xmdp   dok   vref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts the sink current once vdd exceeds vref by about 0.8 V at 27 C
@@ -48,9 +48,25 @@ xmtx   vt    chg  tx   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 p
 xmty   tx    tdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only while the hold runs
 xct    vt    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                                 $ about 3.9 pF, 3.5 ms to half vdd at 27 C
 
-* timer threshold
-xmt1_n tdb   vt   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vt ramps
+* settle timer
+* The released reference rises from VSS and its last millivolts follow the
+* subtractor's C/gm, 11 ms at ss, -40 C. Two copies of a finger of the
+* subtractor's lower device on the j = 0 fine tap discharge vs at the
+* subtractor's own current density, so the hold lasts about twice that time
+* constant wherever the subtractor is slow and adds nothing where it is fast.
+xmsr1  vs    vj0  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ a finger of M2's bottom, 3.7 pA at ss, -40 C
+xmsr2  vs    vj0  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ second finger
+xmsa   vs    dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while the supply is low
+xmsb   vs    vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while vref is absent
+xcs    vs    vss       sky130_fd_pr__cap_mim_m3_1 w=4  l=4                                  $ with the copies' drains about 190 fF, 26 ms to sd at ss, -40 C
+xms1_n sd    vs   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
+xms1_p sd    vs   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
+
+* timer threshold, a nand of the hold timer and the settle timer
+xmt1_n tdb   vt   tm   vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vt ramps
+xmt3_n tm    sd   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the hold input
 xmt1_p tdb   vt   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vt ramps
+xmt3_p tdb   sd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as the hold input
 xmt2_n rel   tdb  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ release, high when the hold is over
 xmt2_p rel   tdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak against its load cap
 xcr    rel   vss       sky130_fd_pr__cap_mim_m3_1 w=5  l=5                                  $ holds rel low while vdd ramps
