@@ -104,8 +104,9 @@ output to the comparator. The comparator has about 3 mV of built-in
 hysteresis at its input, and a current-limited Schmitt stage drives VOUT.
 
 VOUT is held low after power-up until VDD has passed the supply detector's
-release level (1.29 to 1.55 V), VREF is present and a delay timed from
-IBIAS has run out. During the same reset VFVS is clamped to VSS, so it
+release level (1.29 to 1.55 V), VREF is present, a delay timed from IBIAS
+has run out and a settle timer that tracks the subtractor's current has
+run out (Section 5). During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
 and starts a blank of about ten hold delays. VOUT follows the new
@@ -148,9 +149,21 @@ no process corner.
 5 Settling
 ----------
 
-After power-up, VOUT is held low until the release and VFVS approaches its
-value from below. The ready row gives the time from the end of a 100 us
-VDD ramp until VOUT is valid with VBAT one step above the threshold. The
+After power-up, VFVS is clamped to VSS until VDD has passed the supply
+detector's release level and VREF is present, and then rises toward its
+value. Its last millivolts follow the subtractor's time constant, about
+11 ms at ss, -40 C, so the power-on hold also waits for a settle timer
+that is discharged at the subtractor's own current density. The release is
+set by the IBIAS-timed delay at tt and ff_hot and by the settle timer at
+ss_cold, where VFVS is then about 2.4 mV below its ideal value at the
+j = 0 codes (22 mV at VBAT on the high range, 11 mV on the low range).
+
+The ready row gives the time from the end of a 100 us VDD ramp until VOUT
+is valid in four runs: VBAT one step above the threshold at (8,5) and
+(8,0) high, and one step below at (8,0) high and (6,0) low. The
+ready_low_battery row gives the largest VOUT after the ramp in the two
+runs below. Both columns come from design runs of the ready bench on commit
+b70553c (``signoff sim``, core, divider and comparator extracted). The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
 fvs_steps value of the same code, corner and temperature, in the
@@ -161,26 +174,31 @@ fresh-clone CI run of commit c0b3052 (extracted core).
 
    * - Corner
      - ready (row)
+     - ready_low_battery (row)
      - VFVS within 1 mV, code (8,5)
      - VFVS within 1 mV, code (8,0)
    * - tt
-     - 3.35 ms
+     - 3.38 ms
+     - 0.006 mV
      - 3.1 ms
      - 2.9 ms
    * - ss_cold
-     - 3.97 ms
+     - 26.0 ms, misses 10 ms
+     - 0.14 mV
      - 6.0 ms
      - not within 25 ms (2.4 mV low at 25 ms)
    * - ff_hot
-     - 2.85 ms
+     - 2.93 ms
+     - 0.55 mV
      - 1.0 ms
      - 1.0 ms
 
-The times are counted from the end of the ramp. At ss_cold the (8,0) code
-uses the subtractor with the least current, and VFVS is still 2.4 mV
-(22 mV at VBAT) below its settled value 25 ms after the ramp, so VOUT
-reports a battery that is up to 22 mV below the threshold as good until
-then.
+The times are counted from the end of the ramp. At ss_cold ready misses
+its 10 ms limit. A release within 10 ms would report a battery one step
+below the threshold as good until VFVS has risen to within about one step,
+about 20 ms after the ramp (ready attempt records), so VOUT is held longer
+instead. Until VFVS has settled, the threshold lies below its settled value
+by 9 times (high range) or 4.5 times (low range) the remaining shortfall.
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
 settles from below. The code_change_settle row gives the worst time to

@@ -6,7 +6,8 @@ second review of the plan (S1 to S5) and of the review of the first landed
 schematic (L1 to L8), the crossing runs (X1 to X3) and of the review of
 the landed detector with its drawn core (D1 to D7) and of the detector on
 the drawn core with the divider and comparator still schematics (T1 to T8),
-in the project's words. Figures come from
+and of the detector with the divider and comparator drawn (U1), in the
+project's words. Figures come from
 ``signoff sim`` design runs on the schematic unless a row names the CI run
 of ``signoff run signoff/chitre.toml``. "Open" means the item stands in the
 open list ``signoff/pending``.
@@ -109,7 +110,7 @@ open list ``signoff/pending``.
      - The reference is still settling when the hold releases at ss_cold
      - serious
      - ready with VBAT one step above the threshold at (8,0) and (8,5) over 25 ms. The bench found vfvs 0.17 V high after the ramp at ss_cold, mostly coupled in through the comparator's input gate. vfvs is now clamped to VSS while the output stage's timer reset is asserted, so it settles from below during the hold (design failures, note 13)
-     - ready: 4.03 ms at ss_cold in the design run (schematic) and in the CI run of d458e82 (extracted core)
+     - ready: 4.03 ms at ss_cold in the design run (schematic) and in the CI run of d458e82 (extracted core); the release was too early, see U1
    * - L6
      - A late VREF leaves vsub above its target after VREF arrives
      - minor
@@ -215,3 +216,8 @@ open list ``signoff/pending``.
      - minor
      - Extraction leaves the edge part out. The kit's combined library, which the sign-off runs load, gives the poly resistor only its area capacitance (6.4 fF at each end of a segment at tt, 7.6 at ss_cold, 5.2 at ff_hot), and Magic adds only wire coupling (0.04 to 0.9 fF a pair); the edge part (55.27 aF/um a side in the kit's extraction rules) is in no netlist. The extracted lag is therefore optimistic by its difference from the schematic with the edge loads, 27.3 us at tt, 31.8 at ss_cold and 23.4 at ff_hot, and still within 70 us with them (55.4 us at worst). It stands in the open list. The top level keeps a 30 fF route estimate on the tap
      - ``make segment-cap`` (segment capacitance record, both kit libraries); divider_lag on the extracted divider (``signoff run signoff/divider.toml``) and on the schematic of commit 9b1b85d with its edge loads (divider lag record)
+   * - U1
+     - After power-up at -40 C, VOUT read VBAT one step below the threshold as good for up to 16 ms
+     - serious
+     - The hold also waits for a settle timer tracking the subtractor's current (design failures, note 45)
+     - ready with row ready_low_battery; ready open at ss_cold, 26.0 ms

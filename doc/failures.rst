@@ -432,3 +432,22 @@ Each failure met while designing, with its cause and fix.
     applied the patches. Fix: the patch is written again against the
     present sources, and a unit test applies every planted fault with
     ``git apply --check``, so a stale patch fails before any sign-off run.
+45. **VOUT reported a low battery as good after power-up at -40 C.** The
+    power-on hold released VOUT 4.1 ms after the ramp at ss_cold, while
+    VFVS was still rising from its clamp at VSS with the subtractor's
+    11 ms time constant (note 17): 18 mV below its ideal value at (6,0)
+    low and 26 mV at (8,0) high. With VBAT one step below the (6,0) low
+    threshold, VOUT was high from 4.1 to about 17 ms (design run of a
+    power-up deck, core, divider and comparator extracted). The ready
+    bench missed it, because with VBAT one step above a low VFVS gives the
+    right answer early, and note 13 had kept the release with VFVS 16.9 mV
+    low at (8,0). Fix: the hold also waits for a settle timer whose
+    capacitor is discharged by two copies of a finger of the subtractor's
+    lower device on the j = 0 fine tap, so it tracks the subtractor's
+    current over process and temperature. The release moved to 26.0 ms at
+    ss_cold and stayed at 3.4 and 2.9 ms at tt and ff_hot, and ready now
+    also runs one step below the threshold at (8,0) high and (6,0) low,
+    with its own row. A release within 10 ms cannot give a valid VOUT one
+    step below, because VFVS needs about 20 ms to come within one step
+    (ready attempt 2 held for 9.3 ms, and VOUT at (8,0) high stayed high
+    until 20.0 ms), so ready misses its 10 ms at ss_cold.

@@ -14,6 +14,7 @@ VBAT --> divider (36 x 3 MOhm res_xhigh_po) --1/9 or 2/9--> vtap --> comparator 
 VREF --> string (96 units) --> coarse MUX --+                                      |
                            +-> fine taps ---+--> 8 subtractors --> fine MUX --> vfvs --> comparator - --+
 IBIAS --> bias --> comparator, output stage hold timer, cascode gate vcas
+string tap vj0 (j = 0) --> output stage settle timer, which holds VOUT until vfvs has settled
 I, J --> chgdet --> output stage: vfvs clamped to VSS at power-up, a late VREF and a code change; VOUT low until the hold releases, kept through a code change's blank
 I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ```
@@ -32,7 +33,11 @@ largest, and a row held at the typical corner shows no value elsewhere.
 The hysteresis rows come from VBAT ramps of 20 mV/ms and include the
 response lag at that rate, so on a slowly moving VBAT the hysteresis is
 smaller.
-The table is written by `tools/results_table.py`.
+The table is written by `tools/results_table.py`. The output stage's hold
+changed after that run, so the ready and ready_low_battery rows come from
+design runs of the ready bench on commit b70553c (`signoff sim`, with the
+same blocks extracted), and the start-up rows of that CI run were not
+repeated on the new hold.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
@@ -49,7 +54,8 @@ The table is written by `tools/results_table.py`.
 | delay_rise_low | at most 200 us | 81.77 | 90.47 | 74.80 |
 | delay_fall_low | at most 200 us | 73.78 | 83.16 | 63.75 |
 | startup | at most 0.2 V | 0.0119 | 0.0174 | 0.0065 |
-| ready | at most 10 ms | 3.347 | 3.972 | 2.850 |
+| ready | at most 10 ms | 3.378 | 26.05 | 2.928 |
+| ready_low_battery | at most 0.2 V | 0.0000 | 0.0001 | 0.0006 |
 | idd | at most 250 nA | 45.22 | no value | no value |
 | idd_stretch | at most 120 nA (stretch) | 45.22 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
@@ -109,9 +115,13 @@ at (8,0) low. Its plot of VOUT against VBAT is `doc/vout_vbat_typical.png`.
 The datasheet, in `doc/`, gives the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
-figure, and so do the parts that are not complete. The code-change
-settling at ss_cold (38.2 ms against the project's own 10 ms) is out of
-reach, with the records of three attempts. The 30-sample step record has
+figure, and so do the parts that are not complete. At ss_cold the hold
+keeps VOUT low until VFVS has settled, 26.0 ms after the ramp, so ready
+misses its 10 ms there (three recorded attempts, best 22.6 ms; a release
+within 10 ms would report a battery one step below the threshold as good
+until about 20 ms). The code-change settling at ss_cold (38.2 ms against
+the project's own 10 ms) is out of reach, with the records of three
+attempts. The 30-sample step record has
 sample 24 voided by an ngspice error in the poly resistor model (the other
 29 samples meet the step limits, smallest step 5.12 mV, schematic).
 
