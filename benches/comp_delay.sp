@@ -27,10 +27,10 @@ xdut  inp inn vdd 0 vbp vbn out comparator
 * so no code change starts a blank.
 vref0 vref0 0 0.6
 rref  vref0 vref 10k
-* settle timer gate at the j = 0 tap level, through the tap's source resistance
-vtap0 tap0 0 0.1
-rtap0 tap0 vj0 4meg
-xout  out vdd 0 vref vbn vbp vdd inn vj0 vout outstage
+* settle timer gate at the j = 7 tap level, through the tap's source resistance
+vtap7 tap7 0 0.14375
+rtap7 tap7 vj7 4meg
+xout  out vdd 0 vref vbn vbp vdd inn vj7 vout outstage
 cvout vout 0 50f
 
 .save v(drive) v(out) v(half) v(inn)

@@ -100,7 +100,7 @@ xlfb7 sfb7 selfb7 line
 xdut vref 0 vdd vcas selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7
 + selcb0 selcb1 selcb2 selcb3 selcb4 selcb5 selcb6 selcb7
 + self0 self1 self2 self3 self4 self5 self6 self7
-+ selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7 vfvs vj0 fvs_core
++ selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7 vfvs vj7 fvs_core
 cload vfvs 0 100f
 
 * Newton from the previous point does not converge at a new code, so each

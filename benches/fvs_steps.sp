@@ -59,7 +59,7 @@ xcore vref 0 vdd vcas
 + selcb0 selcb1 selcb2 selcb3 selcb4 selcb5 selcb6 selcb7
 + self0 self1 self2 self3 self4 self5 self6 self7
 + selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
-+ vfvs vj0 fvs_core
++ vfvs vj7 fvs_core
 cw_vfvs vfvs 0 60f $ estimated wire from the core to the comparator
 xcomparator vtap vfvs vdd 0 vbp vbn decision comparator
 xclamp vfvs 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the output stage's clamp, off

@@ -19,10 +19,10 @@ xcmp inp inn vdd 0 vbp vbn out comparator
 * output stage as load
 rref vref0 vref 10k
 vref0 vref0 0 0.6
-* settle timer gate at the j = 0 tap level, through the tap's source resistance
-vtap0 tap0 0 0.1
-rtap0 tap0 vj0 4meg
-xout out vdd 0 vref vbn vbp vdd ref vj0 vout outstage
+* settle timer gate at the j = 7 tap level, through the tap's source resistance
+vtap7 tap7 0 0.14375
+rtap7 tap7 vj7 4meg
+xout out vdd 0 vref vbn vbp vdd ref vj7 vout outstage
 cref ref 0 100f
 
 .control

@@ -50,7 +50,7 @@ xcore vref 0 vdd vcas
 + selcb0 selcb1 selcb2 selcb3 selcb4 selcb5 selcb6 selcb7
 + self0 self1 self2 self3 self4 self5 self6 self7
 + selfb0 selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7
-+ vfvs vj0 fvs_core
++ vfvs vj7 fvs_core
 xbias ibias vdd 0 vbn vbp vcas bias
 
 * Newton from the previous point does not converge at a new code, so each

@@ -85,12 +85,12 @@ xm4 drain3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * 96 units from vref to vss, 312 kOhm each (20 nA at 0.6 V). Coarse taps
 * every 8 units, segment 3 (units 17 to 24) is the fine string, so k = 2 and
 * the coarse MUX takes taps i + 4. Node s0 is vss and s96 is vref. Node s16,
-* the j = 0 fine tap, is the port vj0, which times the output stage's settle
+* the j = 0 fine tap, is the port s16, which times the output stage's settle
 * timer.
 
 .subckt fvs_core vref vss vdd vcas selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 selcb0 selcb1 selcb2
 + selcb3 selcb4 selcb5 selcb6 selcb7 self0 self1 self2 self3 self4 self5 self6 self7 selfb0
-+ selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7 vfvs vj0
++ selfb1 selfb2 selfb3 selfb4 selfb5 selfb6 selfb7 vfvs vj7
 
 * string
 xr1 s1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4 $ 42.4 um for 312 kOhm, 15 um2
@@ -108,15 +108,15 @@ xr12 s12 s11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr13 s13 s12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr14 s14 s13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr15 s15 s14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
-xr16 vj0 s15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
-xr17 s17 vj0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
+xr16 s16 s15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
+xr17 s17 s16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr18 s18 s17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr19 s19 s18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr20 s20 s19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr21 s21 s20 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr22 s22 s21 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
-xr23 s23 s22 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
-xr24 s24 s23 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
+xr23 vj7 s22 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
+xr24 s24 vj7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr25 s25 s24 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr26 s26 s25 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
 xr27 s27 s26 vss sky130_fd_pr__res_xhigh_po w=0.35 l=42.4
@@ -201,14 +201,14 @@ xgc6 s88 vref1 selc6 selcb6 vdd vss fvs_gate
 xgc7 vref vref1 selc7 selcb7 vdd vss fvs_gate
 
 * subtractors
-xsub0 vref1 vj0 vdd vcas selfb0 vsub0 vss fvs_subtractor
+xsub0 vref1 s16 vdd vcas selfb0 vsub0 vss fvs_subtractor
 xsub1 vref1 s17 vdd vcas selfb1 vsub1 vss fvs_subtractor
 xsub2 vref1 s18 vdd vcas selfb2 vsub2 vss fvs_subtractor
 xsub3 vref1 s19 vdd vcas selfb3 vsub3 vss fvs_subtractor
 xsub4 vref1 s20 vdd vcas selfb4 vsub4 vss fvs_subtractor
 xsub5 vref1 s21 vdd vcas selfb5 vsub5 vss fvs_subtractor
 xsub6 vref1 s22 vdd vcas selfb6 vsub6 vss fvs_subtractor
-xsub7 vref1 s23 vdd vcas selfb7 vsub7 vss fvs_subtractor
+xsub7 vref1 vj7 vdd vcas selfb7 vsub7 vss fvs_subtractor
 
 * fine MUX
 xgf0 vsub0 vfvs self0 vss fvs_pass

@@ -2,7 +2,7 @@
 * outstage.sp    Starved Schmitt output stage, power-on hold, code blank
 * ----------------------------------------------------------------------------
 
-.subckt outstage in vdd vss vref vbn vbp nchg ref vj0 vout
+.subckt outstage in vdd vss vref vbn vbp nchg ref vj7 vout
 
 * supply detector
 xmdp   dok   vref vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts the sink current once vdd exceeds vref by about 0.8 V at 27 C
@@ -50,15 +50,19 @@ xct    vt    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                     
 
 * settle timer
 * The released reference rises from VSS and its last millivolts follow the
-* subtractor's C/gm, 11 ms at ss, -40 C. Two copies of a finger of the
-* subtractor's lower device on the j = 0 fine tap discharge vs at the
-* subtractor's own current density, so the hold lasts about twice that time
-* constant wherever the subtractor is slow and adds nothing where it is fast.
-xmsr1  vs    vj0  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ a finger of M2's bottom, 3.7 pA at ss, -40 C
-xmsr2  vs    vj0  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ second finger
+* subtractor's C/gm, 11 ms at ss, -40 C. A copy of a finger of the
+* subtractor's lower device discharges vs at a fixed multiple of the
+* subtractor's current, so the hold lasts about twice that time constant
+* wherever the subtractor is slow and adds nothing where it is fast. The
+* copy sits on the j = 7 tap, where it carries about five times the j = 0
+* current at -40 C, so the capacitor outweighs its drain junction. The
+* capacitor goes to vdd, so vs follows the rest of the VDD ramp after the
+* supply detector has ended the recharge, and the trip lies at a fixed
+* share of VDD.
+xmsr   vs    vj7  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ a finger of M2's bottom, about 23 pA at ss, -40 C
 xmsa   vs    dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while the supply is low
 xmsb   vs    vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while vref is absent
-xcs    vs    vss       sky130_fd_pr__cap_mim_m3_1 w=4  l=4                                  $ with the copies' drains about 190 fF, 26 ms to sd at ss, -40 C
+xcs    vdd   vs        sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                 $ about 0.47 pF, 26 ms to sd at ss, -40 C
 xms1_n sd    vs   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 xms1_p sd    vs   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 

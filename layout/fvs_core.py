@@ -310,8 +310,8 @@ def build(folder, output):
         y = track_y(net)
         xs = [x for x, _ in pins]
         d.hline(MET2, min(xs) - 0.2, max(xs) + 0.2, y, 0.4)
-        if net == "vj0":
-            d.label(MET2, max(xs), y, "vj0")
+        if net == "vj7":
+            d.label(MET2, max(xs), y, "vj7")
         for x, pin_y in pins:
             if pin_y is not None:
                 d.vertical(x, pin_y, y, net)

@@ -15,10 +15,10 @@ rref  vrs   vref 10k
 xbias ibias vdd 0 vbn vbp vcas bias
 
 * block with inv_1 and 50 fF load
-* settle timer gate at the j = 0 tap level, through the tap's source resistance
-btap0 tap0 0 v = v(vrs) / 6
-rtap0 tap0 vj0 4meg
-xout  vddo vddo 0 vref vbn vbp vddo ref vj0 vout outstage
+* settle timer gate at the j = 7 tap level, through the tap's source resistance
+btap7 tap7 0 v = v(vrs) * 23 / 96
+rtap7 tap7 vj7 4meg
+xout  vddo vddo 0 vref vbn vbp vddo ref vj7 vout outstage
 cref  ref   0 100f
 xln   ly vout 0 0 sky130_fd_pr__nfet_01v8     w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlp   ly vout vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

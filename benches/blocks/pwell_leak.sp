@@ -24,13 +24,13 @@ xlow vref 0 vdd vcas
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
 + sel_on  sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
-+ vfvs_low vj0_low fvs_core
++ vfvs_low vj7_low fvs_core
 xhigh vref 0 vdd vcas
 + sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_on
 + sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_off
 + sel_on  sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
-+ vfvs_high vj0_high fvs_core
++ vfvs_high vj7_high fvs_core
 
 * leakage into the selected subtractor's source node
 ileak_low  0 vfvs_low  dc 0

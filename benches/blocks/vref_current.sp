@@ -23,14 +23,14 @@ xlow vref_low 0 vdd vcas
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
 + sel_on  sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
-+ vfvs_low vj0_low fvs_core
++ vfvs_low vj7_low fvs_core
 vlowref vref vref_low 0
 xhigh vref_high 0 vdd vcas
 + sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_on
 + sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_off
 + sel_on  sel_off sel_off sel_off sel_off sel_off sel_off sel_off
 + sel_off sel_on  sel_on  sel_on  sel_on  sel_on  sel_on  sel_on
-+ vfvs_high vj0_high fvs_core
++ vfvs_high vj7_high fvs_core
 vhighref vref vref_high 0
 
 .control
