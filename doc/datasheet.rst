@@ -162,8 +162,9 @@ The ready row gives the time from the end of a 100 us VDD ramp until VOUT
 is valid in four runs: VBAT one step above the threshold at (8,5) and
 (8,0) high, and one step below at (8,0) high and (6,0) low. The
 ready_low_battery row gives the largest VOUT after the ramp in the two
-runs below. Both columns come from design runs of the ready bench on commit
-b70553c (``signoff sim``, core, divider and comparator extracted). The
+runs below. Both columns come from design runs of the ready bench on the
+circuits of commit c187ed3 (``signoff sim``, core, divider and comparator
+extracted, ready attempt 4 record). The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
 fvs_steps value of the same code, corner and temperature, in the
@@ -179,17 +180,17 @@ fresh-clone CI run of commit c0b3052 (extracted core).
      - VFVS within 1 mV, code (8,0)
    * - tt
      - 3.38 ms
-     - 0.006 mV
+     - 0.001 mV
      - 3.1 ms
      - 2.9 ms
    * - ss_cold
-     - 26.0 ms, misses 10 ms
-     - 0.14 mV
+     - 26.3 ms, misses 10 ms
+     - 0.010 mV
      - 6.0 ms
      - not within 25 ms (2.4 mV low at 25 ms)
    * - ff_hot
-     - 2.93 ms
-     - 0.55 mV
+     - 2.92 ms
+     - 0.009 mV
      - 1.0 ms
      - 1.0 ms
 
@@ -199,6 +200,10 @@ below the threshold as good until VFVS has risen to within about one step,
 about 20 ms after the ramp (ready attempt records), so VOUT is held longer
 instead. Until VFVS has settled, the threshold lies below its settled value
 by 9 times (high range) or 4.5 times (low range) the remaining shortfall.
+At the cold crossings (``make ready-cold``, same circuits and extraction)
+ready reads 10.7 ms at tt, 1.62 V, 11.4 ms at tt, 1.98 V and 28.2 ms at
+ss, 1.98 V, all at -40 C, and VOUT stays below 14 uV one step below the
+threshold (ready cold-crossings record).
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
 settles from below. The code_change_settle row gives the worst time to

@@ -220,4 +220,4 @@ open list ``signoff/pending``.
      - After power-up at -40 C, VOUT read VBAT one step below the threshold as good for up to 16 ms
      - serious
      - The hold also waits for a settle timer tracking the subtractor's current (design failures, note 45)
-     - ready with row ready_low_battery; ready open at ss_cold, 26.0 ms
+     - ready with row ready_low_battery, and make ready-cold; ready open at ss_cold, 26.3 ms

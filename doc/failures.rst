@@ -442,12 +442,28 @@ Each failure met while designing, with its cause and fix.
     bench missed it, because with VBAT one step above a low VFVS gives the
     right answer early, and note 13 had kept the release with VFVS 16.9 mV
     low at (8,0). Fix: the hold also waits for a settle timer whose
-    capacitor is discharged by two copies of a finger of the subtractor's
-    lower device on the j = 0 fine tap, so it tracks the subtractor's
-    current over process and temperature. The release moved to 26.0 ms at
-    ss_cold and stayed at 3.4 and 2.9 ms at tt and ff_hot, and ready now
-    also runs one step below the threshold at (8,0) high and (6,0) low,
-    with its own row. A release within 10 ms cannot give a valid VOUT one
+    capacitor is discharged by a copy of a finger of the subtractor's
+    lower device on a fine tap, so it tracks the subtractor's current over
+    process and temperature (note 46 gives its final form). The release
+    moved to 26.3 ms at ss_cold and stayed at 3.4 and 2.9 ms at tt and
+    ff_hot, and ready now also runs one step below the threshold at (8,0)
+    high and (6,0) low, with its own row. A release within 10 ms cannot give a valid VOUT one
     step below, because VFVS needs about 20 ms to come within one step
     (ready attempt 2 held for 9.3 ms, and VOUT at (8,0) high stayed high
     until 20.0 ms), so ready misses its 10 ms at ss_cold.
+46. **The settle timer released early at 1.98 V, -40 C.** Its first form
+    (commit b70553c) discharged a capacitor to VSS through two copies on
+    the j = 0 tap, recharged to VDD while the supply detector was low, and
+    tripped an inverter at a share of VDD. On a ramp to 1.98 V the
+    detector ends the recharge near 1.36 V, so the swing to the trip was
+    about 40 % smaller than at 1.62 V. At tt, 1.98 V, -40 C the hold
+    released 7.3 ms after the ramp, and VOUT one step below (8,0) high was
+    high until 8.6 ms (make ready-cold, ready attempt 1). At ss, 1.98 V,
+    -40 C VOUT one step above (8,0) high stayed low through the 35 ms run,
+    and the cause was not traced because only VOUT was saved. Fix: the
+    capacitor sits between vs and VDD, so vs follows the rest of the ramp,
+    and the copy sits on the j = 7 tap, whose five-fold current lets a
+    15 x 15 um MIM outweigh its drain junction. The cold crossings then
+    released at 10.7, 11.4 and 28.2 ms with VOUT below 14 uV one step
+    below, and both (8,0) runs at ss, 1.98 V became valid (ready
+    cold-crossings record).

@@ -14,7 +14,7 @@ VBAT --> divider (36 x 3 MOhm res_xhigh_po) --1/9 or 2/9--> vtap --> comparator 
 VREF --> string (96 units) --> coarse MUX --+                                      |
                            +-> fine taps ---+--> 8 subtractors --> fine MUX --> vfvs --> comparator - --+
 IBIAS --> bias --> comparator, output stage hold timer, cascode gate vcas
-string tap vj0 (j = 0) --> output stage settle timer, which holds VOUT until vfvs has settled
+string tap vj7 (j = 7) --> output stage settle timer, which holds VOUT until vfvs has settled
 I, J --> chgdet --> output stage: vfvs clamped to VSS at power-up, a late VREF and a code change; VOUT low until the hold releases, kept through a code change's blank
 I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ```
@@ -35,8 +35,8 @@ response lag at that rate, so on a slowly moving VBAT the hysteresis is
 smaller.
 The table is written by `tools/results_table.py`. The output stage's hold
 changed after that run, so the ready and ready_low_battery rows come from
-design runs of the ready bench on commit b70553c (`signoff sim`, with the
-same blocks extracted), and the start-up rows of that CI run were not
+design runs of the ready bench on the circuits of commit c187ed3
+(`signoff sim`, with the same blocks extracted), and the start-up rows of that CI run were not
 repeated on the new hold.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
@@ -54,8 +54,8 @@ repeated on the new hold.
 | delay_rise_low | at most 200 us | 81.77 | 90.47 | 74.80 |
 | delay_fall_low | at most 200 us | 73.78 | 83.16 | 63.75 |
 | startup | at most 0.2 V | 0.0119 | 0.0174 | 0.0065 |
-| ready | at most 10 ms | 3.378 | 26.05 | 2.928 |
-| ready_low_battery | at most 0.2 V | 0.0000 | 0.0001 | 0.0006 |
+| ready | at most 10 ms | 3.378 | 26.30 | 2.922 |
+| ready_low_battery | at most 0.2 V | 0.0000 | 0.0000 | 0.0000 |
 | idd | at most 250 nA | 45.22 | no value | no value |
 | idd_stretch | at most 120 nA (stretch) | 45.22 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
@@ -116,8 +116,8 @@ The datasheet, in `doc/`, gives the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete. At ss_cold the hold
-keeps VOUT low until VFVS has settled, 26.0 ms after the ramp, so ready
-misses its 10 ms there (three recorded attempts, best 22.6 ms; a release
+keeps VOUT low until VFVS has settled, 26.3 ms after the ramp, so ready
+misses its 10 ms there (four recorded attempts, best 22.6 ms; a release
 within 10 ms would report a battery one step below the threshold as good
 until about 20 ms). The code-change settling at ss_cold (38.2 ms against
 the project's own 10 ms) is out of reach, with the records of three
@@ -177,9 +177,11 @@ crossing corners (the crossing runs), `make yield` records the yield
 of 10,000 model samples (the yield record), `make pwell-leak` records
 the leakage of M1's isolated p-well at 85 C and the VFVS shift that it
 causes (the p-well leakage record), `make vref-current` records VREF's
-load (the VREF current record) and `make segment-cap` records the
+load (the VREF current record), `make segment-cap` records the
 capacitance of one divider segment in the kit's two resistor libraries
-(the segment capacitance record). `make model` compiles the
+(the segment capacitance record) and `make ready-cold` runs the ready
+bench at the cold crossings, tt at 1.62 and 1.98 V and ss at 1.98 V, all
+at -40 C (the ready cold-crossings record). `make model` compiles the
 Verilog-A model with OpenVAF, `make logic-bench` and `make flow` run the
 decoder's testbenches and its OpenROAD flow, `make schematic-run` repeats
 the detector's benches with every block as a schematic (it ends with exit
