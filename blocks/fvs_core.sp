@@ -84,8 +84,8 @@ xm4 drain3 enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * ============================================================================
 * 96 units from vref to vss, 312 kOhm each (20 nA at 0.6 V). Coarse taps
 * every 8 units, segment 3 (units 17 to 24) is the fine string, so k = 2 and
-* the coarse MUX takes taps i + 4. Node s0 is vss and s96 is vref. Node s16,
-* the j = 0 fine tap, is the port s16, which times the output stage's settle
+* the coarse MUX takes taps i + 4. Node s0 is vss and s96 is vref. Node s23,
+* the j = 7 fine tap, is the port vj7, which times the output stage's settle
 * timer.
 
 .subckt fvs_core vref vss vdd vcas selc0 selc1 selc2 selc3 selc4 selc5 selc6 selc7 selcb0 selcb1 selcb2
