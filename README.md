@@ -197,6 +197,6 @@ datasheet` writes the datasheet's table and figures (`tools/results_table.py`,
 - `flow/` the decoder's OpenROAD flow configuration, constraints and checks
 - `model/` the Verilog-A model of the detector
 - `benches/` ngspice decks of the sign-off rows; `benches/blocks/` block benches used while designing
-- `tools/` gm/ID tables (`gmid.py`), the decoder netlister, the bench measurements (`measure.py`) and the command benches (`model_bench.py`, `detect_bench.py`, `ripple_bench.py`, `logic_bench.py`, with their ngspice runner `spice_run.py`)
+- `tools/` gm/ID tables (`gmid.py`), the decoder netlister, the bench measurements (`measure.py`, the command line over `measure_data.py` and one module for each kind of figure: reference, threshold, start-up, supply, code change and block benches) and the command benches (`model_bench.py`, `detect_bench.py`, `ripple_bench.py`, `logic_bench.py`, with their ngspice runner `spice_run.py`)
 - `doc/` sizing notes, the design review table, the design failures and the recorded runs
 - `signoff/` the sign-off configurations, the locked limits and the open list
