@@ -104,7 +104,7 @@ output to the comparator. The comparator has about 3 mV of built-in
 hysteresis at its input, and a current-limited Schmitt stage drives VOUT.
 
 VOUT is held low after power-up until VDD has passed the supply detector's
-release level (1.29 to 1.55 V), VREF is present, a delay timed from IBIAS
+release level (1.29 to 1.59 V), VREF is present, a delay timed from IBIAS
 has run out and a settle timer that tracks the subtractor's current has
 run out (Section 5). During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
@@ -129,11 +129,11 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit d754680 (``signoff run signoff/chitre.toml``), with the
+CI run of commit 3dabf29 (``signoff run signoff/chitre.toml``), with the
 FVS core, the divider and the comparator extracted from their layouts and
 the other blocks as schematics. The sch columns come from ``make
-schematic-run`` (every block as a schematic) on commit b4546cb, whose
-circuits the CI run shares. That run leaves out the model, logic, flow and
+schematic-run`` (every block as a schematic) on the circuits of commit
+c187ed3, which the CI run shares. That run leaves out the model, logic, flow and
 supply_ripple benches, and its divider, like the extracted one, carries no
 poly edge capacitance (Section 8). A row with several temperatures shows its
 worst value, and a reported row shows its range. The hysteresis rows come
@@ -162,9 +162,8 @@ The ready row gives the time from the end of a 100 us VDD ramp until VOUT
 is valid in four runs: VBAT one step above the threshold at (8,5) and
 (8,0) high, and one step below at (8,0) high and (6,0) low. The
 ready_low_battery row gives the largest VOUT after the ramp in the two
-runs below. Both columns come from design runs of the ready bench on the
-circuits of commit c187ed3 (``signoff sim``, core, divider and comparator
-extracted, ready attempt 4 record). The
+runs below. Both columns come from the CI run named in Section 4 (core,
+divider and comparator extracted). The
 time until VFVS is within 1 mV of its settled value was read from the
 start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
 fvs_steps value of the same code, corner and temperature, in the
@@ -212,7 +211,7 @@ within 1 mV over the transitions of the code_change bench: (8,0) to (1,7),
 the high range to (1,7) on the low range, and the range flips at (1,7) in
 both directions. At ss_cold the last millivolts after (1,7) to (1,0) follow
 the subtractor's time constant of about 11 ms, so a change takes up to
-38.2 ms there (CI run named in Section 4), which misses the project's
+38.3 ms there (CI run named in Section 4), which misses the project's
 own 10 ms limit. A change of RNG is not blanked and does not clamp VFVS:
 the divider tap settles within 0.15 ms, and the comparator's turn
 kicks VFVS, which is back within 1 mV after at most 1.5 ms (the
@@ -237,11 +236,11 @@ The transistor mismatch row draws 30 samples of the whole detector at tt
 with 30 samples one standard error is sigma/sqrt(58), about 13 %, and the
 95 % interval of the true sigma (chi-square with 29 degrees of freedom)
 runs from 0.796 to 1.344 times the sample's figure. The CI run named in
-Section 4 (core, divider and comparator extracted) gives 10.35 mV
-(1.36 mV standard error, 95 % interval 8.24 to
-13.91 mV), and ``make schematic-run`` on the same circuits gives
-9.76 mV (1.28 mV, 7.77 to 13.12 mV). Earlier runs with the same seed gave
-10.16, 11.40 and 8.37 mV over commits that hardly touched the matched
+Section 4 (core, divider and comparator extracted) gives 10.53 mV
+(1.38 mV standard error, 95 % interval 8.38 to
+14.15 mV), and ``make schematic-run`` on the same circuits gives
+9.98 mV (1.31 mV, 7.95 to 13.42 mV). Earlier runs with the same seed gave
+10.16, 11.40, 8.37 and 10.35 mV over commits that hardly touched the matched
 devices, which is within this spread. The model's 10,000-sample figure of
 9.50 mV lies inside the interval of each of these runs.
 
@@ -306,6 +305,13 @@ run named in Section 4 (core, divider and comparator extracted).
   loads (divider lag record). The delay rows lack the same load; the CI
   run of commit c0b3052, whose schematic divider carried it, gave delays
   of at most 114.8 us.
+* At ss_cold the startup_vref_late run ends 25.1 ms after VREF arrives,
+  and the settle timer, which starts with VREF, runs about 26 ms there, so
+  that run ends before the release. VOUT after a release at ss_cold is
+  seen in the ready runs only.
+* The cold crossings of the ready bench (tt at 1.62 and 1.98 V, ss at
+  1.98 V, all at -40 C) were run once with ``make ready-cold``, outside
+  CI (Section 5).
 * Noise was not simulated. ngspice devices are silent in transient.
 * The deep n-well diode on VREF is in no netlist (Section 2 gives its
   load from the kit's diode model).

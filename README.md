@@ -22,7 +22,7 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit d754680 on 8
+corners, from the fresh-clone CI run (`.ci/run`) of commit 3dabf29 on 8
 cores, in which `signoff run signoff/chitre.toml` simulated the FVS core,
 the divider and the comparator extracted from their layouts (capacitance
 only) and the output stage, bias, change detector and decoder as
@@ -33,11 +33,9 @@ largest, and a row held at the typical corner shows no value elsewhere.
 The hysteresis rows come from VBAT ramps of 20 mV/ms and include the
 response lag at that rate, so on a slowly moving VBAT the hysteresis is
 smaller.
-The table is written by `tools/results_table.py`. The output stage's hold
-changed after that run, so the ready and ready_low_battery rows come from
-design runs of the ready bench on the circuits of commit c187ed3
-(`signoff sim`, with the same blocks extracted), and the start-up rows of that CI run were not
-repeated on the new hold.
+The table is written by `tools/results_table.py`. The rows of the on-macro
+current reference and the ISEL pin show no value, because that block is
+not built yet.
 
 | Row | Limit | tt ext | ss_cold ext | ff_hot ext |
 |---|---|---|---|---|
@@ -45,40 +43,47 @@ repeated on the new hold.
 | step_max | at most 9.375 mV | 6.396 | 6.505 | 6.328 |
 | threshold_high | 4184 to 4254 mV | 4211.8 | 4212.2 | 4210.4 |
 | threshold_low | 1780 to 1820 mV | 1799.0 | 1798.2 | 1798.2 |
-| mismatch | at most 25 mV | 10.35 | no value | no value |
-| mismatch_stretch | at most 14 mV (stretch) | 10.35 | no value | no value |
+| mismatch | at most 25 mV | 10.53 | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 10.53 | no value | no value |
 | hysteresis_high | reported | 25.60 | 29.60 | 25.20 |
 | hysteresis_low | reported | 16.80 | 20.80 | 16.00 |
-| delay_rise_high | at most 200 us | 94.19 | 102.2 | 85.56 |
-| delay_fall_high | at most 200 us | 80.14 | 91.98 | 71.58 |
-| delay_rise_low | at most 200 us | 81.77 | 90.47 | 74.80 |
-| delay_fall_low | at most 200 us | 73.78 | 83.16 | 63.75 |
-| startup | at most 0.2 V | 0.0119 | 0.0174 | 0.0065 |
-| ready | at most 10 ms | 3.378 | 26.30 | 2.922 |
-| ready_low_battery | at most 0.2 V | 0.0000 | 0.0000 | 0.0000 |
+| delay_rise_high | at most 200 us | 94.20 | 101.6 | 87.05 |
+| delay_fall_high | at most 200 us | 80.14 | 91.97 | 71.57 |
+| delay_rise_low | at most 200 us | 81.79 | 90.62 | 74.79 |
+| delay_fall_low | at most 200 us | 73.79 | 83.22 | 63.76 |
+| startup | at most 0.2 V | 0.0093 | 0.0171 | 0.0073 |
+| ready | at most 10 ms | 3.377 | 26.30 | 2.922 |
 | idd | at most 250 nA | 45.22 | no value | no value |
 | idd_stretch | at most 120 nA (stretch) | 45.22 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
 | function_typical | at most 0 | 0 | no value | no value |
 | function | at most 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | 0.6410 | 1.254 | 1.115 |
+| model_agreement | at most 10 mV | 0.7570 | 1.250 | 1.033 |
 | logic_bench | at most 0 | 0 | no value | no value |
 | logic_reset | at most 0 | 0 | no value | no value |
 | flow_violations | at most 0 | 0 | no value | no value |
 | slack_slow | at least 0 ns | 3.163 | no value | no value |
 | slack_fast | at least 0 ns | 4.319 | no value | no value |
+| iref_startup | at most 2 ms | no value | no value | no value |
+| iref_loop | at most 0.5 | no value | no value | no value |
+| isel_startup | at most 0.2 V | no value | no value | no value |
+| isel_ready | at most 10 ms | no value | no value | no value |
+| isel_delay_rise | at most 200 us | no value | no value | no value |
+| isel_delay_fall | at most 200 us | no value | no value | no value |
+| isel_idd | at most 250 nA | no value | no value | no value |
 | vfvs_error | at most 2 mV | 1.174 | 1.303 | 1.115 |
-| code_change_settle | at most 10 ms | 2.679 | 38.23 | 2.553 |
+| code_change_settle | at most 10 ms | 2.684 | 38.26 | 2.560 |
 | code_change_vout_high | at most 0.2 V | 0.0035 | 0.0030 | 0.0037 |
 | code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0007 |
-| startup_vref_late | at most 0.2 V | 0.0116 | 0.0165 | 0.0070 |
-| startup_no_ibias | at most 0.2 V | 0.0097 | 0.0170 | 0.0065 |
+| ready_low_battery | at most 0.2 V | 0.0000 | 0.0000 | 0.0000 |
+| startup_vref_late | at most 0.2 V | 0.0110 | 0.0124 | 0.0072 |
+| startup_no_ibias | at most 0.2 V | 0.0093 | 0.0174 | 0.0073 |
 | startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
-| release_level | reported | 1.409 | 1.554 | 1.287 |
+| release_level | reported | 1.409 | 1.592 | 1.287 |
 | unpowered_vdd | reported | -0.0000 | -0.0000 | -0.0000 |
 | supply_ripple | at most 0 | 0 | 0 | 0 |
-| ripple_vfvs_swing | at most 3 mV | 0.9739 | 0.8468 | 0.6117 |
-| ripple_vfvs_shift | reported | 0.0031 | -0.0082 | -0.0009 |
+| ripple_vfvs_swing | at most 3 mV | 0.9475 | 0.8778 | 0.7634 |
+| ripple_vfvs_shift | reported | -0.0122 | -0.0101 | -0.0072 |
 
 The drawn blocks are judged alone by `signoff run` on
 `signoff/fvs_core.toml`, `signoff/divider.toml` and
@@ -94,7 +99,7 @@ its worst temperature at each corner:
 |---|---|---|---|---|
 | core_steps (largest distance of a VFVS step from 6.25 mV) | at most 3.125 mV | 0.1719 | 0.2522 | 0.1675 |
 | divider_lag (tap behind VBAT x ratio on a 1 V/ms ramp) | at most 70 us | 19.35 | 23.60 | 15.50 |
-| comp_delay (step 2 mV beyond a trip point to the comparator's output at half VDD) | at most 100 us | 79.81 | 89.34 | 71.96 |
+| comp_delay (step 2 mV beyond a trip point to the comparator's output at half VDD) | at most 100 us | 79.81 | 89.29 | 71.96 |
 
 The extracted divider carries no poly edge capacitance: the kit's combined
 library, which the sign-off runs load, gives the resistor only its area
