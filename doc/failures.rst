@@ -467,3 +467,15 @@ Each failure met while designing, with its cause and fix.
     released at 10.7, 11.4 and 28.2 ms with VOUT below 14 uV one step
     below, and both (8,0) runs at ss, 1.98 V became valid (ready
     cold-crossings record).
+47. **CI ran over its aims again.** With the settle timer and the ready
+    bench's four 35 ms power-ups, the fresh-clone CI runs of 3dabf29 and
+    982994f took 33.2 and 31.5 minutes and 226 and 216 CPU-minutes on 8
+    cores. The ready bench took 10.5 minutes of run time, about 7 more
+    than its two 25 ms runs had, and the rest of the rise is within the
+    spread between runs of the same work. Tried and not kept: threshold
+    ramps at 40 mV/ms (the runs took only a fifth less time, because the
+    operating points take much of it, and the hysteresis rose by 6 to
+    7 mV), and a 40 us step limit in the model bench's ramps (about 45 %
+    less CPU, but model_agreement at ss_cold moved from 1.25 to 5.1 mV),
+    both design runs at tt and ss_cold. Not fixed: it stands in the open
+    list as ci_time.
