@@ -477,5 +477,6 @@ Each failure met while designing, with its cause and fix.
     operating points take much of it, and the hysteresis rose by 6 to
     7 mV), and a 40 us step limit in the model bench's ramps (about 45 %
     less CPU, but model_agreement at ss_cold moved from 1.25 to 5.1 mV),
-    both design runs at tt and ss_cold. Not fixed: it stands in the open
-    list as ci_time.
+    in design runs of thr_85h and thr_60l at tt and ss_cold and of the
+    model bench at ss_cold. Not fixed: it stands in the open list as
+    ci_time.
