@@ -31,7 +31,7 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 * 20 us to 4 us at every corner (design runs against the fresh-clone CI run
 * of commit 8b8b9e3, extracted core). The start-up benches keep 20 us: with
 * 50 us the peak of VOUT at ss_cold read 11.4 mV in place of 17.1 mV.
-* At ss, -40 C the hold waits about 25 ms for the reference to settle, so
+* At ss, -40 C the hold waits about 26 ms for the reference to settle, so
 * every run lasts 35 ms.
 
 .control

@@ -104,7 +104,7 @@ output to the comparator. The comparator has about 3 mV of built-in
 hysteresis at its input, and a current-limited Schmitt stage drives VOUT.
 
 VOUT is held low after power-up until VDD has passed the supply detector's
-release level (1.29 to 1.59 V), VREF is present, a delay timed from IBIAS
+release level (1.29 to 1.59 V, release_level row of Section 4), VREF is present, a delay timed from IBIAS
 has run out and a settle timer that tracks the subtractor's current has
 run out (Section 5). During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
@@ -156,7 +156,9 @@ value. Its last millivolts follow the subtractor's time constant, about
 that is discharged at the subtractor's own current density. The release is
 set by the IBIAS-timed delay at tt and ff_hot and by the settle timer at
 ss_cold, where VFVS is then about 2.4 mV below its ideal value at the
-j = 0 codes (22 mV at VBAT on the high range, 11 mV on the low range).
+j = 0 codes (22 mV at VBAT on the high range, 11 mV on the low range),
+read from design runs of a power-up deck with the core, divider and
+comparator extracted (ready attempt 1 record).
 
 The ready row gives the time from the end of a 100 us VDD ramp until VOUT
 is valid in four runs: VBAT one step above the threshold at (8,5) and

@@ -182,21 +182,21 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(result.returncode, 1, result.stderr)
         self.assertEqual(result.stdout, "")
 
-    def test_ready_low_later_than_high(self):
-        self.write("high.txt", *edges(3.1e-3))
+    def ready_both_orders(self, high_edge):
+        """Figures of one high and one low file, given in both orders."""
+        self.write("high.txt", *edges(high_edge))
         self.write("low.txt", *edges(4e-3, 18.2e-3))
-        for order in (("--file", "high.txt", "--low-file", "low.txt"),
-                      ("--low-file", "low.txt", "--file", "high.txt")):
-            figures = self.figures(self.ready(*order))
+        return [self.figures(self.ready(*order))
+                for order in (("--file", "high.txt", "--low-file", "low.txt"),
+                              ("--low-file", "low.txt", "--file", "high.txt"))]
+
+    def test_ready_low_later_than_high(self):
+        for figures in self.ready_both_orders(3.1e-3):
             self.assertEqual(list(figures), ["ready_ms"])
             self.assertAlmostEqual(figures["ready_ms"], 18.1, delta=1e-3)
 
     def test_ready_high_later_than_low(self):
-        self.write("high.txt", *edges(20.1e-3))
-        self.write("low.txt", *edges(4e-3, 18.2e-3))
-        for order in (("--file", "high.txt", "--low-file", "low.txt"),
-                      ("--low-file", "low.txt", "--file", "high.txt")):
-            figures = self.figures(self.ready(*order))
+        for figures in self.ready_both_orders(20.1e-3):
             self.assertAlmostEqual(figures["ready_ms"], 20.0, delta=1e-3)
 
     def test_ready_worst_low_file(self):

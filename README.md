@@ -121,10 +121,12 @@ The datasheet, in `doc/`, gives the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete. At ss_cold the hold
-keeps VOUT low until VFVS has settled, 26.3 ms after the ramp, so ready
-misses its 10 ms there (four recorded attempts, best 22.6 ms; a release
-within 10 ms would report a battery one step below the threshold as good
-until about 20 ms). The code-change settling at ss_cold (38.2 ms against
+keeps VOUT low until VFVS has settled, 26.3 ms after the ramp (the CI run
+above, extracted), so ready misses its 10 ms there. Four attempts are
+recorded, the best at 22.6 ms (ready attempt 3, a design run with the same
+blocks extracted), and a release within 10 ms would report a battery one
+step below the threshold as good until about 20 ms (attempt 2). The
+code-change settling at ss_cold (38.3 ms in the same CI run, against
 the project's own 10 ms) is out of reach, with the records of three
 attempts. The 30-sample step record has
 sample 24 voided by an ngspice error in the poly resistor model (the other
