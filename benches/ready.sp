@@ -31,8 +31,8 @@ xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 * 20 us to 4 us at every corner (design runs against the fresh-clone CI run
 * of commit 8b8b9e3, extracted core). The start-up benches keep 20 us: with
 * 50 us the peak of VOUT at ss_cold read 11.4 mV in place of 17.1 mV.
-* At ss, -40 C the hold waits about 26 ms for the reference to settle, so
-* every run lasts 35 ms.
+* At ss, -40 C the hold waits about 35 ms for the reference to settle, so
+* every run lasts 40 ms.
 
 .control
 set wr_vecnames
@@ -40,7 +40,7 @@ set wr_singlescale
 save v(vout)
 
 * one step above: code (8,5) high, VBAT 4.275 V
-tran 50u 35m 0 50u
+tran 50u 40m 0 50u
 let vout = v(vout)
 wrdata ready85.txt vout
 
@@ -49,14 +49,14 @@ alterparam j0 = 0
 alterparam j2 = 0
 alterparam vbat = 4.55625
 reset
-tran 50u 35m 0 50u
+tran 50u 40m 0 50u
 let vout = v(vout)
 wrdata ready80.txt vout
 
 * one step below: code (8,0) high, VBAT 4.44375 V
 alterparam vbat = 4.44375
 reset
-tran 50u 35m 0 50u
+tran 50u 40m 0 50u
 let vout = v(vout)
 wrdata below80.txt vout
 
@@ -65,7 +65,7 @@ alterparam i1 = 0
 alterparam rng = 0
 alterparam vbat = 1.771875
 reset
-tran 50u 35m 0 50u
+tran 50u 40m 0 50u
 let vout = v(vout)
 wrdata below60.txt vout
 .endc

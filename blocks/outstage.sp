@@ -52,17 +52,20 @@ xct    vt    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                     
 * The released reference rises from VSS and its last millivolts follow the
 * subtractor's C/gm, 11 ms at ss, -40 C. A copy of a finger of the
 * subtractor's lower device discharges vs at a fixed multiple of the
-* subtractor's current, so the hold lasts about twice that time constant
-* wherever the subtractor is slow and adds nothing where it is fast. The
-* copy sits on the j = 7 tap, where it carries about five times the j = 0
-* current at -40 C, so the capacitor outweighs its drain junction. The
-* capacitor goes to vdd, so vs follows the rest of the VDD ramp after the
-* supply detector has ended the recharge, and the trip lies at a fixed
-* share of VDD.
+* subtractor's current, so the hold lasts a fixed multiple of that time
+* constant wherever the subtractor is slow and adds little where it is
+* fast. The copy sits on the j = 7 tap, where it carries about five times
+* the j = 0 current at -40 C, so the capacitor outweighs its drain junction.
+* vs is held at VDD while the hold timer runs, and the settle timer starts
+* only once vt nears VDD, so every restart of the hold (power reset or code
+* change during the hold) also restarts this timer from a full VDD, however
+* fast VDD fell or rose. The capacitor is sized at the low capacitor corner,
+* where VOUT one step below (8,0) high must read low at the release with
+* VFVS settling as at ss, -40 C; the capacitor goes to VDD, so vs follows
+* VDD where the supply still moves when the timer starts.
 xmsr   vs    vj7  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ a finger of M2's bottom, about 23 pA at ss, -40 C
-xmsa   vs    dok  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while the supply is low
-xmsb   vs    vrok vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ recharge while vref is absent
-xcs    vdd   vs        sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                 $ about 0.47 pF, 26 ms to sd at ss, -40 C
+xmsc   vs    vt   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vs at vdd until vt nears vdd less |Vtp|
+xcs    vdd   vs        sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                 $ about 0.52 pF, 30 ms to sd at ss, -40 C, 23 ms at ss, -40 C, capacitors low
 xms1_n sd    vs   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 xms1_p sd    vs   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 

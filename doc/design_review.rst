@@ -6,7 +6,7 @@ second review of the plan (S1 to S5) and of the review of the first landed
 schematic (L1 to L8), the crossing runs (X1 to X3) and of the review of
 the landed detector with its drawn core (D1 to D7) and of the detector on
 the drawn core with the divider and comparator still schematics (T1 to T8),
-and of the detector with the divider and comparator drawn (U1), in the
+and of the detector with the divider and comparator drawn (U1 and U2), in the
 project's words. Figures come from
 ``signoff sim`` design runs on the schematic unless a row names the CI run
 of ``signoff run signoff/chitre.toml``. "Open" means the item stands in the
@@ -220,4 +220,9 @@ open list ``signoff/pending``.
      - After power-up at -40 C, VOUT read VBAT one step below the threshold as good for up to 16 ms
      - serious
      - The hold also waits for a settle timer tracking the subtractor's current (design failures, note 45)
-     - ready with row ready_low_battery, and make ready-cold; ready open at ss_cold, 26.3 ms
+     - ready with row ready_low_battery, and make ready-cold; ready open at ss_cold
+   * - U2
+     - VOUT read a low battery as good after VDD dropouts and fast ramps at -40 C
+     - serious
+     - Settle timer held at VDD until the hold timer ends; larger capacitor (design failures, note 48)
+     - power_cycle, and make power-cycle-cold

@@ -480,3 +480,28 @@ Each failure met while designing, with its cause and fix.
     in design runs of thr_85h and thr_60l at tt and ss_cold and of the
     model bench at ss_cold. Not fixed: it stands in the open list as
     ci_time.
+48. **VOUT read a low battery as good after VDD dropped out and returned.**
+    The settle timer of note 46 was recharged to VDD only while the supply
+    detector or the VREF detector was low. When VDD fell to 0 V, its
+    capacitor to VDD pulled vs below VSS until xmsr's drain junction
+    conducted. On the return the recharge devices had only about 1 V of
+    gate drive at -40 C, and the power reset lasted about 1.5 us, so vs
+    restarted 0.3 V below VDD and the timer ran short. On a 10 us ramp from 0 V, charge sharing with the same
+    junction left vs at 1.34 to 1.39 V. At ss_rlow (capacitors low) the
+    MIM is 20 % smaller while the subtractor is as slow as at ss_cold, so
+    even a full timer released 0.17 ms after the comparator's decision.
+    With VBAT one step below (8,0) high, VOUT was high for up to 7.9 ms
+    after dropouts of 50 us and 2 ms at ss_cold, ss_rlow and tt, 1.62 V,
+    -40 C (power_cycle settle-timer record; the power_cycle bench, first
+    committed with the old circuit, missed at ss_cold with 1.62 V). No
+    bench had let VDD fall and return, ramped it faster than 100 us, or
+    fed VREF through more than 10 kOhm, and the crossing runs predate the
+    timer. Fix: vs is held at VDD while the hold timer runs, by a PMOS
+    whose gate is the hold timer's node, and the settle timer starts only
+    as that node nears VDD, so each restart of the hold restarts it from
+    a full VDD. The MIM grew from 15 x 15 to 16 x 16 um for margin at the
+    low capacitor corner, where the release now comes 6.3 ms after the
+    latest decision. The two timers now run one after the other, so ready
+    moved to 5.7, 35.1 and 4.8 ms at tt, ss_cold and ff_hot (signoff sim
+    of ready, core, divider and comparator extracted), and the ready runs
+    last 40 ms.
