@@ -14,7 +14,7 @@ SCHEMATIC_LABEL ?= make schematic-run
 
 schematic-run: logic layout
 	signoff sim signoff/chitre.toml thr_85h detect currents sweep fvs_steps thr_60l delay_85h \
-	    delay_60l startup ready startup_faults startup_slow code_change unpowered \
+	    delay_60l startup ready power_cycle startup_faults startup_slow code_change unpowered \
 	    --schematic --out build/signoff/schematic
 
 datasheet: python-packages
