@@ -39,8 +39,9 @@ vdd vdd 0 pwl(0 0 {t0} {h*vdd} 100u {vdd} 40.1m {vdd} 40.11m 0 40.16m 0 40.17m {
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture
 
-* The step limit is 50 us, as in the ready bench; a wrong release shows as
-* VOUT at VDD for tenths of a millisecond.
+* The step limit is 50 us, as in the ready bench. A 5 us limit gave the
+* same release and VFVS at the release at ss_rlow, and a 200 us limit left
+* VFVS at 0 V after a dropout at ss_cold (power_cycle settle-timer record).
 
 .control
 set wr_vecnames
