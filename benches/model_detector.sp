@@ -28,8 +28,13 @@ vrng code_rng 0 @RNG@
 * at code (1,0) high and tt it left VFVS below ground from the comparator's
 * edge on (design failures, note 36), so the default solver stays. The bench
 * refuses a run whose operating point fell back to a transient op, and each
-* gmin step may take 1000 Newton iterations (itl2).
-.option method=gear itl2=1000
+* gmin step may take 1000 Newton iterations (itl2). The operating point skips
+* the plain Newton attempt and steps gmin by 100 (noopiter gminfactor=100),
+* as in the core's sweep: at (1,0) high and tt the run took 47 in place of
+* 54 CPU-seconds, with VOUT crossing VDD/2 at the same saved points and VFVS
+* within 2 uV (design run on the circuits of commit c1fc373, extracted core,
+* divider and comparator).
+.option method=gear itl2=1000 noopiter gminfactor=100
 
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture

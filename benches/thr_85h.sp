@@ -34,7 +34,13 @@ vrng code_rng 0 {vdd}
 * The trapezoidal rule let the divider string run to tens of volts below
 * ground in one time step as the comparator switched (thr_60l at ff,
 * -40 C, 1.62 V, a crossing run); gear does not, as in the model bench.
-.option method=gear
+* With gear and the default trtol of 7, one mismatch sample (tt, seed 30, CI
+* run of commit c1fc373) stepped across the comparator's edge onto the
+* resistor model's runaway branch and its tap rose to 144 V. trtol=1 keeps
+* the steps on the true branch there, and gave the three corners' thresholds
+* of that CI run to 0.1 mV and a value for all 30 samples (thr_85h sample-30
+* runaway record).
+.option method=gear trtol=1
 
 xbench vdd vbat_source vref_source ibias code_i0 code_i1 code_i2
 + code_j0 code_j1 code_j2 code_rng vout vdd_load fixture

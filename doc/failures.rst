@@ -505,3 +505,16 @@ Each failure met while designing, with its cause and fix.
     moved to 5.7, 35.1 and 4.8 ms at tt, ss_cold and ff_hot (signoff sim
     of ready, core, divider and comparator extracted), and the ready runs
     last 40 ms.
+49. **A mismatch sample's divider tap ran away to 144 V.** In the
+    fresh-clone CI run of commit c1fc373, thr_85h at tt with mismatch seed
+    30 crossed the comparator's edge in a 20 ns step that moved the tap
+    from 0.469 to 1.21 V, and the tap then rose on its own to 144 V while
+    VBAT stayed at 4.2 V: a solution of the poly resistor model's voltage
+    coefficient, not of the circuit. VOUT rose and fell again, the post
+    read chatter, and the mismatch row had no value, so the detector's
+    sign-off failed. The sample's draws were new because the output
+    stage's device list had changed. Fix: thr_85h runs with trtol=1, which
+    kept the same run on the true branch with one trip at 4.2028 V and gave
+    the corner thresholds of that CI run to 0.1 mV and all 30 samples
+    (thr_85h sample-30 runaway record; signoff sim of thr_85h with 30
+    samples at tt).
