@@ -64,8 +64,8 @@ xct    vt    vss       sky130_fd_pr__cap_mim_m3_1 w=44 l=44                     
 * VFVS settling as at ss, -40 C; the capacitor goes to VDD, so vs follows
 * VDD where the supply still moves when the timer starts.
 xmsr   vs    vj7  vss  vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ a finger of M2's bottom, about 23 pA at ss, -40 C
-xmsc   vs    vt   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vs at vdd until vt nears vdd less |Vtp|
-xcs    vdd   vs        sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                 $ about 0.52 pF, 30 ms to sd at ss, -40 C, 23 ms at ss, -40 C, capacitors low
+xmsc   vs    vt   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds vs at vdd until vt nears vdd less |Vtp| (1.0 V at ss, -40 C, 1.62 V)
+xcs    vdd   vs        sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                 $ about 0.52 pF, 29 ms to sd at ss, -40 C, 23 ms there with capacitors low
 xms1_n sd    vs   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 xms1_p sd    vs   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossover current while vs ramps
 

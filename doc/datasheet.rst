@@ -104,8 +104,8 @@ output to the comparator. The comparator has about 3 mV of built-in
 hysteresis at its input, and a current-limited Schmitt stage drives VOUT.
 
 VOUT is held low after power-up until VDD has passed the supply detector's
-release level (1.29 to 1.59 V, release_level row of Section 4), VREF is present, a delay timed from IBIAS
-has run out and a settle timer that tracks the subtractor's current has
+release level (release_level row of Section 4), VREF is present, a delay timed from IBIAS
+has run out and then a settle timer that tracks the subtractor's current has
 run out (Section 5). During the same reset VFVS is clamped to VSS, so it
 settles from below, where the subtractor follower is fast. A change of I or
 J clamps VFVS to VSS for 20 to 40 us, so VFVS again settles from below,
@@ -129,12 +129,11 @@ The table below gives every row of the specification and the project's own
 rows at the three sign-off corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C,
 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V,
 resistors and capacitors low). The ext columns come from the fresh-clone
-CI run of commit 3dabf29 (``signoff run signoff/chitre.toml``), with the
+CI run of commit a982382 (``signoff run signoff/chitre.toml``), with the
 FVS core, the divider and the comparator extracted from their layouts and
-the other blocks as schematics. The sch columns come from ``make
-schematic-run`` (every block as a schematic) on the circuits of commit
-c187ed3, which the CI run shares. That run leaves out the model, logic, flow and
-supply_ripple benches, and its divider, like the extracted one, carries no
+the other blocks as schematics. ``make schematic-run`` (every block as a
+schematic) was not repeated on these circuits, so the table has no sch
+columns. The extracted divider carries no
 poly edge capacitance (Section 8). A row with several temperatures shows its
 worst value, and a reported row shows its range. The hysteresis rows come
 from VBAT ramps of 20 mV/ms and include the response lag at that rate, so
@@ -152,24 +151,39 @@ no process corner.
 After power-up, VFVS is clamped to VSS until VDD has passed the supply
 detector's release level and VREF is present, and then rises toward its
 value. Its last millivolts follow the subtractor's time constant, about
-11 ms at ss, -40 C, so the power-on hold also waits for a settle timer
-that is discharged at the subtractor's own current density. The release is
-set by the IBIAS-timed delay at tt and ff_hot and by the settle timer at
-ss_cold, where VFVS is then about 2.4 mV below its ideal value at the
-j = 0 codes (22 mV at VBAT on the high range, 11 mV on the low range),
-read from design runs of a power-up deck with the core, divider and
-comparator extracted (ready attempt 1 record).
+11 ms at ss, -40 C. The power-on hold therefore runs two timers, one after
+the other: a delay timed from IBIAS, and then a settle timer whose
+capacitor is discharged at the subtractor's own current density. The
+settle timer's capacitor is held at VDD while the first timer runs, so
+every restart of the hold (a power-up, a return of VDD after a dropout, a
+late VREF, or a code change while the hold runs) starts it again from a
+full VDD, however fast VDD fell or rose. Its capacitor is sized at the low
+capacitor corner. In design runs of the power_cycle deck with the core,
+divider and comparator extracted (power_cycle settle-timer record), VFVS
+was within 0.5 mV of its settled value at the release at ss_cold and
+1.1 to 1.3 mV below it at ss_rlow (ss, 1.62 V, -40 C, resistors and
+capacitors low), where the release came 6.3 ms after the comparator's
+latest decision at (8,0) high with VBAT one step below, and VFVS was then
+3.1 to 3.4 mV above the divider tap, against a hysteresis half-width of
+about 1.5 mV.
 
 The ready row gives the time from the end of a 100 us VDD ramp until VOUT
 is valid in four runs: VBAT one step above the threshold at (8,5) and
 (8,0) high, and one step below at (8,0) high and (6,0) low. The
 ready_low_battery row gives the largest VOUT after the ramp in the two
-runs below. Both columns come from the CI run named in Section 4 (core,
-divider and comparator extracted). The
-time until VFVS is within 1 mV of its settled value was read from the
-start-up bench's VFVS waveform (VBAT at 90 % of the threshold) against the
-fvs_steps value of the same code, corner and temperature, in the
-fresh-clone CI run of commit c0b3052 (extracted core).
+runs below. In these runs VREF, IBIAS and the code pins rise with VDD and
+VREF arrives through 10 kOhm. The power_cycle_low_battery row gives the
+largest VOUT once VDD is back in the power_cycle bench, with VBAT one step
+below the (8,0) high and the (6,0) low thresholds, VREF through 35 kOhm,
+and VREF, IBIAS and the code pins powered from VDD (VREF and IBIAS at full
+value from VDD = 1.2 V on): a 100 us ramp from 0 V, then VDD at 0 V for
+50 us and for 2 ms with 10 us falls and returns and 40 ms after each
+return, and in a separate run a 10 us ramp from 0 V. The three row columns
+come from the CI run named in Section 4 (core, divider and comparator
+extracted). The time until VFVS is within 1 mV of its settled value was
+read from the start-up bench's VFVS waveform (VBAT at 90 % of the
+threshold) against the fvs_steps value of the same code, corner and
+temperature, in the fresh-clone CI run of commit c0b3052 (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -177,34 +191,63 @@ fresh-clone CI run of commit c0b3052 (extracted core).
    * - Corner
      - ready (row)
      - ready_low_battery (row)
+     - power_cycle_low_battery (row)
      - VFVS within 1 mV, code (8,5)
      - VFVS within 1 mV, code (8,0)
    * - tt
-     - 3.38 ms
-     - 0.001 mV
+     - 5.67 ms
+     - 0.0001 mV
+     - 5.3 mV
      - 3.1 ms
      - 2.9 ms
    * - ss_cold
-     - 26.3 ms, misses 10 ms
-     - 0.010 mV
+     - 35.1 ms, misses 10 ms
+     - 0.0005 mV
+     - 0.50 mV
      - 6.0 ms
      - not within 25 ms (2.4 mV low at 25 ms)
    * - ff_hot
-     - 2.92 ms
-     - 0.009 mV
+     - 4.76 ms
+     - 0.55 mV
+     - 11.0 mV
      - 1.0 ms
      - 1.0 ms
 
 The times are counted from the end of the ramp. At ss_cold ready misses
 its 10 ms limit. A release within 10 ms would report a battery one step
 below the threshold as good until VFVS has risen to within about one step,
-about 20 ms after the ramp (ready attempt records), so VOUT is held longer
-instead. Until VFVS has settled, the threshold lies below its settled value
-by 9 times (high range) or 4.5 times (low range) the remaining shortfall.
-At the cold crossings (``make ready-cold``, same circuits and extraction)
-ready reads 10.7 ms at tt, 1.62 V, 11.4 ms at tt, 1.98 V and 28.2 ms at
-ss, 1.98 V, all at -40 C, and VOUT stays below 14 uV one step below the
-threshold (ready cold-crossings record).
+20 to 22 ms after the ramp at -40 C on the slow corner, so VOUT is held
+longer instead. Until VFVS has settled, the threshold lies below its
+settled value by 9 times (high range) or 4.5 times (low range) the
+remaining shortfall.
+
+Power-ups and power-downs that were run, and what holds in them:
+
+* 100 us VDD ramps with VREF and IBIAS rising with VDD and VREF through
+  10 kOhm: the startup, ready and startup_faults benches at tt, ss_cold
+  and ff_hot (CI run named in Section 4), and the ready bench at the cold
+  crossings, tt at 1.62 and 1.98 V and ss at 1.98 V, all at -40 C
+  (``make ready-cold``, ready cold-crossings record). VOUT stays low during
+  the ramp, and one step below the threshold it stays below 0.6 mV
+  after it. ready reads 16.6 ms at tt, 1.62 V and 19.7 ms at tt, 1.98 V. At ss,
+  1.98 V the release comes after the deck's 40 ms runs, so make ready-cold
+  reads it as never ready; a copy of the deck with 60 ms runs gave 40.7 ms
+  there (60 ms ready record). VOUT one step above stayed low in all
+  of these runs until the release.
+* The power_cycle bench above at tt, ss_cold and ff_hot (CI run named in
+  Section 4) and at ss_rlow and at tt, 1.62 V, -40 C (``make
+  power-cycle-cold``, power_cycle cold-crossings record): VOUT one step
+  below the threshold stays below 11.1 mV once VDD is back.
+* A 1 s VDD ramp (startup_slow), a VREF that arrives 20 ms after VDD and an
+  absent IBIAS (startup_faults), at tt, ss_cold and ff_hot with VBAT at
+  90 % of the (8,5) high threshold: VOUT stays low. At ss_cold the late
+  VREF run ends before the release that follows it.
+
+Not run: VDD dips that stop above 0 V, dropouts other than 50 us and 2 ms,
+ramps faster than 10 us, the power_cycle bench at 1.98 V or at the hot
+crossings, and mismatch samples of any power-up bench. None of the runs
+above reads a battery one step below the threshold as good. ready fails
+its 10 ms limit at ss_cold and at all three cold crossings named above.
 
 After a change of I or J, VOUT keeps its level through the blank and VFVS
 settles from below. The code_change_settle row gives the worst time to
@@ -238,12 +281,13 @@ The transistor mismatch row draws 30 samples of the whole detector at tt
 with 30 samples one standard error is sigma/sqrt(58), about 13 %, and the
 95 % interval of the true sigma (chi-square with 29 degrees of freedom)
 runs from 0.796 to 1.344 times the sample's figure. The CI run named in
-Section 4 (core, divider and comparator extracted) gives 10.53 mV
-(1.38 mV standard error, 95 % interval 8.38 to
-14.15 mV), and ``make schematic-run`` on the same circuits gives
-9.98 mV (1.31 mV, 7.95 to 13.42 mV). Earlier runs with the same seed gave
-10.16, 11.40, 8.37 and 10.35 mV over commits that hardly touched the matched
-devices, which is within this spread. The model's 10,000-sample figure of
+Section 4 (core, divider and comparator extracted) gives 9.85 mV
+(1.29 mV standard error, 95 % interval 7.84 to 13.24 mV), and ``make
+schematic-run`` on the circuits of commit c187ed3 gave 9.98 mV (1.31 mV,
+7.95 to 13.42 mV). Earlier runs with the same seed gave 10.53, 10.16,
+11.40, 8.37 and 10.35 mV over commits that hardly touched the matched
+devices, which is within this spread; the draws move when the device list
+changes. The model's 10,000-sample figure of
 9.50 mV lies inside the interval of each of these runs.
 
 7 Figures
@@ -308,12 +352,13 @@ run named in Section 4 (core, divider and comparator extracted).
   run of commit c0b3052, whose schematic divider carried it, gave delays
   of at most 114.8 us.
 * At ss_cold the startup_vref_late run ends 25.1 ms after VREF arrives,
-  and the settle timer, which starts with VREF, runs about 26 ms there, so
-  that run ends before the release. VOUT after a release at ss_cold is
-  seen in the ready runs only.
+  and the hold, whose two timers restart when VREF arrives, runs about
+  35 ms there, so that run ends before the release. VOUT after a release
+  at ss_cold is seen in the ready and power_cycle runs only.
 * The cold crossings of the ready bench (tt at 1.62 and 1.98 V, ss at
-  1.98 V, all at -40 C) were run once with ``make ready-cold``, outside
-  CI (Section 5).
+  1.98 V, all at -40 C) and of the power_cycle bench (ss_rlow, and tt at
+  1.62 V, -40 C) were run once with ``make ready-cold`` and ``make
+  power-cycle-cold``, outside CI (Section 5).
 * Noise was not simulated. ngspice devices are silent in transient.
 * The deep n-well diode on VREF is in no netlist (Section 2 gives its
   load from the kit's diode model).

@@ -14,7 +14,7 @@ VBAT --> divider (36 x 3 MOhm res_xhigh_po) --1/9 or 2/9--> vtap --> comparator 
 VREF --> string (96 units) --> coarse MUX --+                                      |
                            +-> fine taps ---+--> 8 subtractors --> fine MUX --> vfvs --> comparator - --+
 IBIAS --> bias --> comparator, output stage hold timer, cascode gate vcas
-string tap vj7 (j = 7) --> output stage settle timer, which holds VOUT until vfvs has settled
+string tap vj7 (j = 7) --> output stage settle timer, which runs after the hold timer and holds VOUT until vfvs has settled
 I, J --> chgdet --> output stage: vfvs clamped to VSS at power-up, a late VREF and a code change; VOUT low until the hold releases, kept through a code change's blank
 I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ```
@@ -22,12 +22,13 @@ I[2:0] J[2:0] RNG --> decoder (sky130_fd_sc_hd cells, synthesised by Yosys)
 ## Results
 
 The table gives every row of `signoff/chitre.toml` at the three sign-off
-corners, from the fresh-clone CI run (`.ci/run`) of commit 3dabf29 on 8
+corners, from the fresh-clone CI run (`.ci/run`) of commit a982382 on 8
 cores, in which `signoff run signoff/chitre.toml` simulated the FVS core,
 the divider and the comparator extracted from their layouts (capacitance
 only) and the output stage, bias, change detector and decoder as
-schematics. The datasheet's table holds the same CI run with the columns
-of `make schematic-run` (every block as a schematic) on the same circuits.
+schematics. The datasheet's table holds the same CI run; `make
+schematic-run` (every block as a schematic) was not repeated on these
+circuits.
 A row with several temperatures shows its worst value, a reported row its
 largest, and a row held at the typical corner shows no value elsewhere.
 The hysteresis rows come from VBAT ramps of 20 mV/ms and include the
@@ -43,22 +44,22 @@ not built yet.
 | step_max | at most 9.375 mV | 6.396 | 6.505 | 6.328 |
 | threshold_high | 4184 to 4254 mV | 4211.8 | 4212.2 | 4210.4 |
 | threshold_low | 1780 to 1820 mV | 1799.0 | 1798.2 | 1798.2 |
-| mismatch | at most 25 mV | 10.53 | no value | no value |
-| mismatch_stretch | at most 14 mV (stretch) | 10.53 | no value | no value |
+| mismatch | at most 25 mV | 9.850 | no value | no value |
+| mismatch_stretch | at most 14 mV (stretch) | 9.850 | no value | no value |
 | hysteresis_high | reported | 25.60 | 29.60 | 25.20 |
 | hysteresis_low | reported | 16.80 | 20.80 | 16.00 |
-| delay_rise_high | at most 200 us | 94.20 | 101.6 | 87.05 |
-| delay_fall_high | at most 200 us | 80.14 | 91.97 | 71.57 |
-| delay_rise_low | at most 200 us | 81.79 | 90.62 | 74.79 |
-| delay_fall_low | at most 200 us | 73.79 | 83.22 | 63.76 |
-| startup | at most 0.2 V | 0.0093 | 0.0171 | 0.0073 |
-| ready | at most 10 ms | 3.377 | 26.30 | 2.922 |
+| delay_rise_high | at most 200 us | 93.76 | 102.2 | 86.81 |
+| delay_fall_high | at most 200 us | 80.14 | 91.97 | 71.58 |
+| delay_rise_low | at most 200 us | 81.78 | 90.63 | 74.74 |
+| delay_fall_low | at most 200 us | 73.79 | 83.14 | 63.76 |
+| startup | at most 0.2 V | 0.0101 | 0.0171 | 0.0072 |
+| ready | at most 10 ms | 5.675 | 35.11 | 4.760 |
 | idd | at most 250 nA | 45.22 | no value | no value |
 | idd_stretch | at most 120 nA (stretch) | 45.22 | no value | no value |
 | ivbat | at most 50 nA | 38.86 | no value | no value |
 | function_typical | at most 0 | 0 | no value | no value |
 | function | at most 0 | 0 | 0 | 0 |
-| model_agreement | at most 10 mV | 0.7570 | 1.250 | 1.033 |
+| model_agreement | at most 10 mV | 0.6860 | 1.197 | 1.165 |
 | logic_bench | at most 0 | 0 | no value | no value |
 | logic_reset | at most 0 | 0 | no value | no value |
 | flow_violations | at most 0 | 0 | no value | no value |
@@ -71,19 +72,20 @@ not built yet.
 | isel_delay_rise | at most 200 us | no value | no value | no value |
 | isel_delay_fall | at most 200 us | no value | no value | no value |
 | isel_idd | at most 250 nA | no value | no value | no value |
-| vfvs_error | at most 2 mV | 1.174 | 1.303 | 1.115 |
-| code_change_settle | at most 10 ms | 2.684 | 38.26 | 2.560 |
+| supply_ripple | at most 0 | 0 | 0 | 0 |
+| ripple_vfvs_swing | at most 3 mV | 0.9507 | 0.8791 | 0.7743 |
+| ripple_vfvs_shift | reported | -0.0154 | -0.0101 | -0.0078 |
+| code_change_settle | at most 10 ms | 2.684 | 38.27 | 2.560 |
 | code_change_vout_high | at most 0.2 V | 0.0035 | 0.0030 | 0.0037 |
 | code_change_vout_low | at most 0.2 V | 0.0004 | 0.0003 | 0.0007 |
-| ready_low_battery | at most 0.2 V | 0.0000 | 0.0000 | 0.0000 |
-| startup_vref_late | at most 0.2 V | 0.0110 | 0.0124 | 0.0072 |
-| startup_no_ibias | at most 0.2 V | 0.0093 | 0.0174 | 0.0073 |
+| power_cycle_low_battery | at most 0.2 V | 0.0053 | 0.0005 | 0.0110 |
+| vfvs_error | at most 2 mV | 1.174 | 1.303 | 1.115 |
+| ready_low_battery | at most 0.2 V | 0.0000 | 0.0000 | 0.0005 |
+| startup_vref_late | at most 0.2 V | 0.0116 | 0.0121 | 0.0073 |
+| startup_no_ibias | at most 0.2 V | 0.0100 | 0.0170 | 0.0072 |
 | startup_slow | at most 0.2 V | 0.0019 | 0.0099 | 0.0017 |
-| release_level | reported | 1.409 | 1.592 | 1.287 |
+| release_level | reported | 1.412 | 1.604 | 1.287 |
 | unpowered_vdd | reported | -0.0000 | -0.0000 | -0.0000 |
-| supply_ripple | at most 0 | 0 | 0 | 0 |
-| ripple_vfvs_swing | at most 3 mV | 0.9475 | 0.8778 | 0.7634 |
-| ripple_vfvs_shift | reported | -0.0122 | -0.0101 | -0.0072 |
 
 The drawn blocks are judged alone by `signoff run` on
 `signoff/fvs_core.toml`, `signoff/divider.toml` and
@@ -99,7 +101,7 @@ its worst temperature at each corner:
 |---|---|---|---|---|
 | core_steps (largest distance of a VFVS step from 6.25 mV) | at most 3.125 mV | 0.1719 | 0.2522 | 0.1675 |
 | divider_lag (tap behind VBAT x ratio on a 1 V/ms ramp) | at most 70 us | 19.35 | 23.60 | 15.50 |
-| comp_delay (step 2 mV beyond a trip point to the comparator's output at half VDD) | at most 100 us | 79.81 | 89.29 | 71.96 |
+| comp_delay (step 2 mV beyond a trip point to the comparator's output at half VDD) | at most 100 us | 79.84 | 89.29 | 71.92 |
 
 The extracted divider carries no poly edge capacitance: the kit's combined
 library, which the sign-off runs load, gives the resistor only its area
@@ -121,11 +123,12 @@ The datasheet, in `doc/`, gives the full characteristics.
 
 Rows that miss stand in `signoff/pending` with their reason and best
 figure, and so do the parts that are not complete. At ss_cold the hold
-keeps VOUT low until VFVS has settled, 26.3 ms after the ramp (the CI run
-above, extracted), so ready misses its 10 ms there. Four attempts are
-recorded, the best at 22.6 ms (ready attempt 3, a design run with the same
-blocks extracted), and a release within 10 ms would report a battery one
-step below the threshold as good until about 20 ms (attempt 2). The
+keeps VOUT low until VFVS has settled, 35.1 ms after the ramp (the CI run
+above, extracted), so ready misses its 10 ms there. The hold's settle timer
+runs after its IBIAS-timed delay and is sized for the low capacitor corner,
+because the earlier holds of 22.6 to 26.3 ms (ready attempt records)
+released before VOUT one step below the threshold read right after VDD
+dropouts or with capacitors low (the power_cycle settle-timer record). The
 code-change settling at ss_cold (38.3 ms in the same CI run, against
 the project's own 10 ms) is out of reach, with the records of three
 attempts. The 30-sample step record has
@@ -150,7 +153,7 @@ on the open list `signoff/pending`.
 CI time is over its aims of 200 CPU-minutes (user and system time of
 `/usr/bin/time -v`, so that a 2-core machine finishes within its 120
 minutes) and 30 minutes on 8 cores. Fresh-clone runs of `.ci/run` with an
-empty HOME and nothing else running:
+empty HOME:
 
 | Commit | Cores | Minutes | CPU-minutes |
 |---|---|---|---|
@@ -159,21 +162,29 @@ empty HOME and nothing else running:
 | 0c4b5ed | 8 | 28.9 | 198 |
 | 3dabf29 | 8 | 33.2 | 226 |
 | 982994f | 8 | 31.5 | 216 |
+| a982382 | 8 | 55.4 | 374 |
 
-The first three share one set of circuits, and the last two another, with
-the settle timer and the ready bench's four 35 ms power-ups in place of two
-of 25 ms. That bench took 10.5 minutes of run time in the run of 3dabf29,
-about 7 more than before, and the rest of the rise lies within the spread
-of the same work between runs (16 % between the first and third). At the
-ratio of the 2-core run, 216 CPU-minutes would take about 109 minutes on
-two cores, within the 120 but with little margin, so the next bench added
-must come with a larger saving. Each run passed: `signoff/fvs_core.toml`,
+The first three share one set of circuits, the next two another, with
+the settle timer and the ready bench's four 35 ms power-ups, and the last
+the output stage whose settle timer runs after the hold timer, the
+power_cycle bench and the ready bench's 40 ms power-ups. Nothing else ran
+beside the first five; a 60 ms ready run on one core overlapped the first
+8 minutes of the last. In that run the power_cycle bench took about 30
+minutes of run time, the model bench 92, supply_ripple 67 and thr_85h 58
+(the sums of each bench's run folders), and supply_ripple, whose rows came
+last, ran alone for its final quarter hour; its rows now come first. At
+the ratio of the 2-core run, about half a minute a CPU-minute, the last
+run would take about 187 minutes on two cores, over their 120-minute
+limit. No 2-core run was made of it. This stands as ci_time in the open
+list. Each run passed but one: `signoff/fvs_core.toml`,
 `signoff/divider.toml` and `signoff/comparator.toml` ended SIGNOFF PASS
 with their planted layout faults caught, and `signoff/chitre.toml` SIGNOFF
 OPEN with its three planted faults caught and every failing row on the
-open list (code_change_settle in all five, and in the last two also ready
-at ss_cold and the rows of the reference that is not built yet). The run of 44e05b0 ended SIGNOFF FAIL because the divider_unit_short
-patch no longer applied (design failures, note 44). What the time goes to
+open list (code_change_settle in all six, and in the last three also ready
+at ss_cold and the rows of the reference that is not built yet). The run
+of 44e05b0 ended SIGNOFF FAIL because the divider_unit_short patch no
+longer applied (design failures, note 44), and that of c1fc373 because a
+mismatch sample ran away numerically (note 49). What the time goes to
 (mostly the kit's poly resistor bodies, which ngspice evaluates at every
 Newton iteration), and what was tried, is in the design review table, row
 D1.
@@ -195,7 +206,9 @@ load (the VREF current record), `make segment-cap` records the
 capacitance of one divider segment in the kit's two resistor libraries
 (the segment capacitance record) and `make ready-cold` runs the ready
 bench at the cold crossings, tt at 1.62 and 1.98 V and ss at 1.98 V, all
-at -40 C (the ready cold-crossings record). `make model` compiles the
+at -40 C (the ready cold-crossings record), `make power-cycle-cold` runs
+the power_cycle bench at ss_rlow and at tt, 1.62 V, -40 C (the power_cycle
+cold-crossings record). `make model` compiles the
 Verilog-A model with OpenVAF, `make logic-bench` and `make flow` run the
 decoder's testbenches and its OpenROAD flow, `make schematic-run` repeats
 the detector's benches with every block as a schematic (it ends with exit
