@@ -227,12 +227,13 @@ Power-ups and power-downs that were run, and what holds in them:
   10 kOhm: the startup, ready and startup_faults benches at tt, ss_cold
   and ff_hot (CI run named in Section 4), and the ready bench at the cold
   crossings, tt at 1.62 and 1.98 V and ss at 1.98 V, all at -40 C
-  (``make ready-cold``, ready cold-crossings record). VOUT stays low during
+  (``make ready-cold``, ready cold-crossings record; core, divider and
+  comparator extracted, as in every run of this list). VOUT stays low during
   the ramp, and one step below the threshold it stays below 0.6 mV
   after it. ready reads 16.6 ms at tt, 1.62 V and 19.7 ms at tt, 1.98 V. At ss,
   1.98 V the release comes after the deck's 40 ms runs, so make ready-cold
   reads it as never ready; a copy of the deck with 60 ms runs gave 40.7 ms
-  there (60 ms ready record). VOUT one step above stayed low in all
+  there (60 ms ready record, a design run). VOUT one step above stayed low in all
   of these runs until the release.
 * The power_cycle bench above at tt, ss_cold and ff_hot (CI run named in
   Section 4) and at ss_rlow and at tt, 1.62 V, -40 C (``make
